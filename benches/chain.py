@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# chain.py             LO search, then the whole receiver decoding
+# ==============================================================================
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from scripts.bits import bit_errors, edge_delays  # noqa: E402
+from scripts.search import icarus_runner, replay  # noqa: E402
+from scripts.spice_io import fill_template, parse_figures, read_wrdata, run_ngspice  # noqa: E402
+
+# ==============================================================================
+# Data timing
+# ==============================================================================
+
+PATTERN   = [0, 1, 0, 1, 1, 0]
+BIT_NS    = 500.0
+START_NS  = 600.0
+EDGE_NS   = 10.0
+HOLD_NS   = 200.0
+SOURCE_R  = 50.0
+MAX_CODES = 12
+
+
+def code_drivers(code):
+    """Code bits as DC levels through two kit inverters each."""
+    lines = []
+    for bit in range(8, -1, -1):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"Vcode{bit} code{bit}_in 0 {level}")
+        lines.append(f"Xcode{bit}a code{bit}_in 0 0 vdd vdd code{bit}_n sky130_fd_sc_hd__inv_1")
+        lines.append(f"Xcode{bit}b code{bit}_n 0 0 vdd vdd c{bit} sky130_fd_sc_hd__inv_1")
+    return "\n".join(lines)
+
+
+def source_peak(prf_dbm):
+    """Open-circuit peak of a 50 ohm source that makes prf_dbm available."""
+    power = 10 ** ((prf_dbm - 30) / 10)
+    return math.sqrt(8 * SOURCE_R * power)
+
+
+def envelope_pwl():
+    """OOK envelope of the pattern with real edges, as PWL points (ns, 0 or 1)."""
+    points = [(0.0, 0)]
+    level = 0
+    for index, bit in enumerate(PATTERN):
+        edge = START_NS + index * BIT_NS
+        if bit != level:
+            points += [(edge, level), (edge + EDGE_NS, bit)]
+            level = bit
+    return " ".join(f"{t:.1f}n {v}" for t, v in points)
+
+
+def common_values(folder):
+    return {
+        "HEADER":  os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "ROOT":    ROOT,
+        "CODE":    folder / "code.spice",
+    }
+
+
+def simulate_code(folder, code):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "code.spice").write_text(code_drivers(code) + "\n")
+    deck = fill_template(ROOT / "benches/chain_ring.sp", common_values(folder))
+    figures = parse_figures(run_ngspice(deck, folder, f"ring_{code}"))
+    if "f_mhz" not in figures:
+        raise SystemExit(f"ring at code {code} printed no frequency")
+    return figures["f_mhz"]
+
+
+def main():
+    began = time.time()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    prf_dbm = float(os.environ.get("SIGNOFF_PRF_DBM", "-50"))
+
+    # search against the model, codes simulated on demand
+    search = icarus_runner(folder, ROOT)
+    counter = iter(range(MAX_CODES + 1))
+    result, table = replay(search, lambda code: simulate_code(folder / f"code_{next(counter)}", code),
+                           limit=MAX_CODES)
+    _, code, count, cal_fail, measurements = result
+    search_s = time.time() - began
+    print(f"code = {code}")
+    print(f"count_mhz = {count}")
+    print(f"cal_fail = {int(cal_fail)}")
+    print(f"f_lo_mhz = {table[code]:.2f}")
+    print(f"search_codes = {len(table)}")
+    print(f"search_s = {search_s:.0f}")
+
+    # whole receiver
+    chain = folder / "chain"
+    chain.mkdir(exist_ok=True)
+    (chain / "code.spice").write_text(code_drivers(code) + "\n")
+    stop_ns = START_NS + len(PATTERN) * BIT_NS + 20.0
+    values = common_values(chain)
+    values.update({
+        "VS_PEAK":  f"{source_peak(prf_dbm):.6g}",
+        "ENVELOPE": envelope_pwl(),
+        "START":    f"{START_NS:.0f}n",
+        "STOP":     f"{stop_ns:.0f}n",
+    })
+    deck = fill_template(ROOT / "benches/chain_rx.sp", values)
+    figures = parse_figures(run_ngspice(deck, chain, "chain"))
+    for name in ("idd_ma", "vdd_v"):
+        if name not in figures:
+            raise SystemExit(f"chain printed no {name}")
+
+    data = read_wrdata(chain / "data.txt")
+    times, volts = data[:, 0], data[:, 1]
+    threshold = figures["vdd_v"] / 2
+    errors = bit_errors(times, volts, PATTERN, START_NS * 1e-9, BIT_NS * 1e-9, threshold, HOLD_NS * 1e-9)
+    rising, falling = edge_delays(times, volts, PATTERN, START_NS * 1e-9, BIT_NS * 1e-9, threshold)
+    # first bit is the mask's most significant
+    print(f"bit_error_mask = {int(''.join(str(error) for error in errors), 2)}")
+    print(f"bit_errors = {sum(errors)}")
+    print(f"idd_ma = {figures['idd_ma']:.4f}")
+    worst = [delay for delay in rising + falling if delay is not None]
+    if worst and len(worst) == len(rising) + len(falling):
+        print(f"data_delay_ns = {max(worst) * 1e9:.1f}")
+    print(f"chain_s = {time.time() - began - search_s:.0f}")
+    print(f"run_s = {time.time() - began:.0f}")
+
+
+if __name__ == "__main__":
+    main()

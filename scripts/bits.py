@@ -1,0 +1,53 @@
+# ==============================================================================
+# bits.py              bit decisions on the receiver's data output
+# ==============================================================================
+
+import numpy as np
+
+
+def level_runs(times, values, threshold):
+    """Logic level at each sample, and the times at which it changes."""
+    high = values > threshold
+    edges = np.nonzero(high[1:] != high[:-1])[0]
+    crossings = []
+    for index in edges:
+        t0, t1 = times[index], times[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        crossings.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return high, np.array(crossings)
+
+
+def bit_errors(times, values, pattern, start, bit_time, threshold, hold_from):
+    """Counts bits whose data does not hold the sent value without a break
+    from hold_from after the start of the bit until its end."""
+    if len(times) < 2 or times[0] > start or times[-1] < start + len(pattern) * bit_time:
+        raise ValueError("waveform does not cover the pattern")
+    if not 0 <= hold_from < bit_time:
+        raise ValueError("hold_from must lie inside a bit")
+    high = values > threshold
+    errors = []
+    for index, bit in enumerate(pattern):
+        begin = start + index * bit_time + hold_from
+        end = start + (index + 1) * bit_time
+        inside = (times >= begin) & (times <= end)
+        samples = high[inside]
+        at_begin = np.interp(begin, times, values) > threshold
+        at_end = np.interp(end, times, values) > threshold
+        good = bool(np.all(samples == bool(bit))) and at_begin == bool(bit) and at_end == bool(bit)
+        errors.append(0 if good else 1)
+    return errors
+
+
+def edge_delays(times, values, pattern, start, bit_time, threshold):
+    """Delay of each data edge after the source edge that caused it, in the
+    units of times; a source edge with no data edge in its bit is None."""
+    _, crossings = level_runs(times, values, threshold)
+    rising, falling = [], []
+    for index in range(1, len(pattern)):
+        if pattern[index] == pattern[index - 1]:
+            continue
+        edge = start + index * bit_time
+        later = crossings[(crossings >= edge) & (crossings < edge + bit_time)]
+        delay = float(later[0] - edge) if len(later) else None
+        (rising if pattern[index] else falling).append(delay)
+    return rising, falling

@@ -1,0 +1,76 @@
+# ==============================================================================
+# test_bits.py         bit decisions and edge delays
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from scripts.bits import bit_errors, edge_delays
+
+PATTERN = [0, 1, 0, 1, 1, 0]
+BIT = 500e-9
+START = 1e-6
+
+
+def data_wave(rise_delay, fall_delay, pattern=PATTERN, swing=1.8):
+    """Data that follows the pattern with the given edge delays and 1 ns edges."""
+    times = np.arange(0, START + len(pattern) * BIT + 100e-9, 0.5e-9)
+    values = np.zeros_like(times)
+    level = 0
+    for index, bit in enumerate(pattern):
+        if bit != level:
+            delay = rise_delay if bit else fall_delay
+            edge = START + index * BIT + delay
+            ramp = np.clip((times - edge) / 1e-9, 0, 1)
+            values = values + (ramp if bit else -ramp) * swing
+            level = bit
+    return times, values
+
+
+def test_clean_data_has_no_errors():
+    times, values = data_wave(60e-9, 40e-9)
+    assert bit_errors(times, values, PATTERN, START, BIT, 0.9, 200e-9) == [0] * 6
+
+
+def test_slow_rise_fails_the_lone_one():
+    # 400 ns rising delay leaves the isolated 1 only 120 ns wide
+    times, values = data_wave(400e-9, 20e-9)
+    errors = bit_errors(times, values, PATTERN, START, BIT, 0.9, 200e-9)
+    assert errors == [0, 1, 0, 1, 0, 0]
+
+
+def test_inverted_data_fails_every_bit():
+    times, values = data_wave(50e-9, 50e-9)
+    errors = bit_errors(times, 1.8 - values, PATTERN, START, BIT, 0.9, 200e-9)
+    assert errors == [1] * 6
+
+
+def test_glitch_inside_the_hold_window():
+    times, values = data_wave(50e-9, 50e-9)
+    glitch = (times > START + 3 * BIT + 300e-9) & (times < START + 3 * BIT + 302e-9)
+    values[glitch] = 0.0
+    errors = bit_errors(times, values, PATTERN, START, BIT, 0.9, 200e-9)
+    assert errors == [0, 0, 0, 1, 0, 0]
+
+
+def test_edge_delays_known_answer_both_orders():
+    times, values = data_wave(150e-9, 30e-9)
+    rising, falling = edge_delays(times, values, PATTERN, START, BIT, 0.9)
+    assert rising == pytest.approx([150.5e-9, 150.5e-9], abs=0.2e-9)
+    assert falling == pytest.approx([30.5e-9, 30.5e-9], abs=0.2e-9)
+    times, values = data_wave(30e-9, 150e-9)
+    rising, falling = edge_delays(times, values, PATTERN, START, BIT, 0.9)
+    assert max(rising) < 40e-9 and min(falling) > 140e-9
+
+
+def test_short_waveform_fails():
+    times, values = data_wave(50e-9, 50e-9)
+    keep = times < START + 2 * BIT
+    with pytest.raises(ValueError):
+        bit_errors(times[keep], values[keep], PATTERN, START, BIT, 0.9, 200e-9)
+
+
+def test_hold_window_outside_bit_fails():
+    times, values = data_wave(50e-9, 50e-9)
+    with pytest.raises(ValueError):
+        bit_errors(times, values, PATTERN, START, BIT, 0.9, 600e-9)
