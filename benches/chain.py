@@ -3,6 +3,7 @@
 # chain.py             LO search, then the whole receiver decoding
 # ==============================================================================
 
+import argparse
 import math
 import os
 import sys
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from scripts.bits import bit_errors, edge_delays  # noqa: E402
 from scripts.search import icarus_runner, replay  # noqa: E402
 from scripts.spice_io import fill_template, parse_figures, read_wrdata, run_ngspice  # noqa: E402
+from scripts.waveform import noise_sigma, window_rms  # noqa: E402
 
 # ==============================================================================
 # Data timing
@@ -26,7 +28,13 @@ START_NS  = 600.0
 EDGE_NS   = 10.0
 HOLD_NS   = 200.0
 SOURCE_R  = 50.0
+NOISE_TS  = 50e-12
+BOLTZMANN = 1.380649e-23
 MAX_CODES = 12
+
+# The operating point leaves the ring at its metastable point, so its two
+# phases are held apart until the transient starts.
+KICK = ".ic v({prefix}xring.a0)=0 v({prefix}xring.b0)={vdd}"
 
 
 def code_drivers(code):
@@ -59,10 +67,15 @@ def envelope_pwl():
 
 
 def common_values(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
     return {
+        "VDD":     f"{vdd:.4g}",
+        "HALF":    f"{vdd / 2:.4g}",
+        "KICK":    KICK.format(prefix="", vdd=vdd),
         "HEADER":  os.environ["SIGNOFF_HEADER"],
         "NETLIST": os.environ["SIGNOFF_NETLIST"],
         "ROOT":    ROOT,
+        "PDK":     os.environ["PDK_ROOT"],
         "CODE":    folder / "code.spice",
     }
 
@@ -77,17 +90,38 @@ def simulate_code(folder, code):
     return figures["f_mhz"]
 
 
+def noise_source(noise_figure_db):
+    """Port noise for a receiver of the given noise figure, as seeded trrandom
+    in series with the 50 ohm source (its own resistor is silent in transient)."""
+    if noise_figure_db is None:
+        return "Vnoise open noisy 0"
+    density = 10 ** (noise_figure_db / 10) * 4 * BOLTZMANN * 290.0 * SOURCE_R
+    sigma = noise_sigma(density, NOISE_TS)
+    return f"Vnoise open noisy dc 0 trrandom(2 {NOISE_TS:.3g} 0 {sigma:.4g} 0)"
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--noise-figure-db", type=float, default=None,
+                        help="add seeded port noise for this receiver noise figure")
+    parser.add_argument("--code", type=int, default=None,
+                        help="skip the search and listen at this code (design use only)")
+    arguments = parser.parse_args()
     began = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     prf_dbm = float(os.environ.get("SIGNOFF_PRF_DBM", "-50"))
 
     # search against the model, codes simulated on demand
-    search = icarus_runner(folder, ROOT)
-    counter = iter(range(MAX_CODES + 1))
-    result, table = replay(search, lambda code: simulate_code(folder / f"code_{next(counter)}", code),
-                           limit=MAX_CODES)
-    _, code, count, cal_fail, measurements = result
+    if arguments.code is None:
+        search = icarus_runner(folder, ROOT)
+        counter = iter(range(MAX_CODES + 1))
+        result, table = replay(search, lambda code: simulate_code(folder / f"code_{next(counter)}", code),
+                               limit=MAX_CODES)
+        _, code, count, cal_fail, measurements = result
+    else:
+        code = arguments.code
+        table = {code: simulate_code(folder / "code_0", code)}
+        count, cal_fail = round(table[code]), not 2405 <= table[code] <= 2425
     search_s = time.time() - began
     print(f"code = {code}")
     print(f"count_mhz = {count}")
@@ -107,6 +141,11 @@ def main():
         "ENVELOPE": envelope_pwl(),
         "START":    f"{START_NS:.0f}n",
         "STOP":     f"{stop_ns:.0f}n",
+        "NOISE":    noise_source(arguments.noise_figure_db),
+        "KICK":     KICK.format(prefix="xrx.", vdd=float(os.environ["SIGNOFF_VDD"])),
+        "SAVE":     "v(xrx.out_p) v(xrx.out_n)" if arguments.noise_figure_db is not None else "",
+        "WRITE_OUTPUTS": ("wrdata outputs.txt v(xrx.out_p) v(xrx.out_n)"
+                          if arguments.noise_figure_db is not None else ""),
     })
     deck = fill_template(ROOT / "benches/chain_rx.sp", values)
     figures = parse_figures(run_ngspice(deck, chain, "chain"))
@@ -126,6 +165,13 @@ def main():
     worst = [delay for delay in rising + falling if delay is not None]
     if worst and len(worst) == len(rising) + len(falling):
         print(f"data_delay_ns = {max(worst) * 1e9:.1f}")
+    if arguments.noise_figure_db is not None:
+        zeros = [error for bit, error in zip(PATTERN, errors) if bit == 0]
+        print(f"zero_errors = {sum(zeros)}")
+        outputs = read_wrdata(chain / "outputs.txt", columns=4)
+        differential = outputs[:, 1] - outputs[:, 3]
+        quiet = window_rms(outputs[:, 0], differential, (START_NS - 300) * 1e-9, START_NS * 1e-9)
+        print(f"if_noise_mv_rms = {quiet * 1e3:.2f}")
     print(f"chain_s = {time.time() - began - search_s:.0f}")
     print(f"run_s = {time.time() - began:.0f}")
 

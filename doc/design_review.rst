@@ -1,0 +1,124 @@
+.. ==============================================================================
+.. design_review.rst    findings against the plan and their cover
+.. ==============================================================================
+
+=================================
+limenrx design review findings
+=================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case.
+The table lists the case, its severity, the fix taken into the design and the
+row or run that covers it. Rows named in the last column are rows of the
+receiver configuration, either locked or the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The board's series inductor ties rf_in to the source at DC, so the
+       self-biased gain NMOS sits at 0 V and the mixer has no current.
+     - Critical
+     - On-chip MIM DC block at rf_in ahead of the gain-stage gates and the
+       feedback tap, inside the 80 fF input budget.
+     - ``gain_nmos_on`` and ``g_at_ref`` (rf_noise operating point), the
+       chain at every corner
+   * - R2
+     - With 85 dB from the port to the IF output, the receiver's own noise
+       (0.17 to 0.39 V rms) captures the limiter and '0' reads as '1'.
+     - Critical
+     - Port to IF output of 61 to 65 dB, with mixer conversion near -14 dB
+       and 45 dB of IF gain.
+     - ``noisy_zeros`` and ``if_output_noise`` (chain with seeded port noise
+       at tt)
+   * - R3
+     - A source-coupled detector steps by about 0.11 V at ff with low
+       res_high_po, equal to the slicer trip.
+     - Major
+     - Stage 5 at twice the tail current, and a slicer threshold from a
+       res_high_po replica at half the smallest step.
+     - ``detector_step`` (envdet_step, every corner)
+   * - R4
+     - With a fixed bias current the IF gain falls from 46 dB to about 35 dB
+       at ff, 70 C.
+     - Major
+     - Constant-gm reference on res_high_po for the IF tails, so stage gain
+       is a resistor ratio.
+     - ``if_gain`` at every corner, ``if_gain_spread``
+   * - R5
+     - At ss, 0 C, 1.62 V the detector output leaves no room for a slicer
+       tail.
+     - Major
+     - Stage 5 coupled to the detector through MIM caps to vb_det, followers
+       with bodies on sources, a weak-inversion PMOS slicer pair.
+     - ``slicer_tail`` (slicer_op, every corner), the chain at ss_cold
+   * - R6
+     - Node g set by the difference of two mirrored currents moves by 10 to
+       160 mV, and the transconductor falls into triode on every '1'.
+     - Major
+     - A servo holds node g at vg_ref by trimming the PMOS gate.
+     - ``g_loop_stability``, ``g_burst`` (mixer_conv, every corner)
+   * - R7
+     - A 1.5 kohm mixer load carries a 0.3 V LO square wave into stage 1.
+     - Major
+     - MIM filter caps across the IF loads and a lower load.
+     - ``lo_leak`` (LO at stage 1's gates, every corner)
+   * - R8
+     - Devices sized for 250 uA give 93 to 102 fF at rf_in, above the 87 fF
+       the match allows.
+     - Major
+     - The gain stage is sized from its input capacitance.
+     - ``input_cap`` and ``input_match`` (rf_input, every corner)
+   * - R9
+     - The search's first probes run the ring at 4 to 6 GHz. A prescaler
+       that skips edges there reads half the frequency, and the search ends
+       at a wrong code with no cal_fail.
+     - Critical
+     - The prescaler divides by 16 over each corner's whole ring range, and
+       the counter has 13 bits and saturates.
+     - ``prescaler_range_low`` and ``prescaler_range_high``; the chain's
+       search reads each code through the simulated prescaler
+   * - R10
+     - 512 separate transients and a chain with its own sweep break the CI
+       time budget.
+     - Major
+     - lo_sweep is one continuous transient, and the chain simulates only
+       the codes that the search asks for.
+     - Run times printed by each bench and recorded in the README
+   * - R11
+     - A ring topping at 2412 MHz or starting at 2418 MHz raises cal_fail,
+       and the next code after 511 wraps to 0.
+     - Major
+     - cal_fail only when the kept count lies outside 2405 to 2425, and the
+       next code saturates at 511.
+     - ``search_top_2412``, ``search_start_2418``, ``search_top_2400``
+   * - R12
+     - The ss and ff sections keep res_high_po typical, so a die with low
+       resistors at ff could have every code above 2.425 GHz.
+     - Critical
+     - The locked corners pair ss with high and ff with low res_high_po and
+       MIM, so every sweep already carries the resistor spread.
+     - ``lo_window``, ``lo_step`` at ss and ff corners
+   * - R13
+     - Sampling data 250 ns after the bit centre is the instant of the next
+       source edge, so a 120 ns wide isolated 1 passes.
+     - Major
+     - A bit counts as an error unless data holds its value without a break
+       from 200 ns after the bit starts until it ends.
+     - ``chain_decode_typ``, ``chain_decode``; the bit decision's tests
+   * - R14
+     - With a capacitive load the gain stage's output is in quadrature, so
+       Cgd adds w Cgd A of input conductance and the 11 kohm input the match
+       needs falls to about 2 kohm.
+     - Critical
+     - See the mixer section of the datasheet.
+     - ``input_match``, ``rf_noise_figure``, ``mixer_conv`` levels
