@@ -1,0 +1,77 @@
+* ==============================================================================
+* bias.spice           constant-gm reference and bias voltages
+* ==============================================================================
+
+.subckt bias vdd vss ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det
+
+* ------------------------------------------------------------------------------
+* Constant-gm core
+* ------------------------------------------------------------------------------
+
+XMN1 nb_if nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ N unit, 10 uA
+XMN2 pcore nb_if src vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.6 as=2.0 pd=11.6 ps=14.0     $ four N units, K = 4
+XRS src vss vss sky130_fd_pr__res_high_po w=1 l=27                                    $ sets gm of the N unit
+XMP1 nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+XMP2 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+
+* Start-up from the bench current. With the core off, nb_if sits at 0 V and this
+* device pulls pcore down. Running, its source and gate sit at matched N-unit
+* voltages, so it stays off.
+XMST pcore nb_mix nb_if vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ kick within the ramp
+
+* ------------------------------------------------------------------------------
+* Bench current
+* ------------------------------------------------------------------------------
+
+XMNM ibias nb_mix vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ N unit for the mixer
+XRNM ibias nb_mix vss sky130_fd_pr__res_high_po w=0.5 l=10                                $ gate filter, carries no DC
+cw_ibias  ibias  vss 5f
+
+* ------------------------------------------------------------------------------
+* Slicer P unit from the core
+* ------------------------------------------------------------------------------
+
+XMNS pb_slc nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ N unit
+XMPS pb_slc pb_slc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+
+* ------------------------------------------------------------------------------
+* Detector bias, vb_det stacked on nb_det
+* ------------------------------------------------------------------------------
+
+XMPD vb_det pb_slc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+XRVB vb_det nb_det vss sky130_fd_pr__res_high_po w=0.5 l=37                             $ about 0.4 V above nb_det
+XMND nb_det nb_det vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N unit
+
+* ------------------------------------------------------------------------------
+* Mixer servo reference
+* ------------------------------------------------------------------------------
+
+* Taken from the bench current, not the core, so vg_ref moves only with the
+* resistor corner.
+XMNG pvg nb_mix vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ quarter N unit, 2.5 uA
+XMPV pvg pvg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ quarter P unit
+XMPG vg_ref pvg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ quarter P unit
+XRVG vg_ref vss vss sky130_fd_pr__res_high_po w=0.5 l=230                                $ 150 kohm
+
+* ------------------------------------------------------------------------------
+* IF input common mode, replica of a stage load
+* ------------------------------------------------------------------------------
+
+XRCM vdd vcm vss sky130_fd_pr__res_high_po w=0.5 l=48                                    $ four stage loads at a quarter current
+XMNC vcm nb_if vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ half N unit, 5 uA
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+cw_nb_if  nb_if  vss 5f
+cw_pcore  pcore  vss 3f
+cw_pb_slc pb_slc vss 5f
+cw_nb_mix nb_mix vss 5f
+cw_nb_det nb_det vss 5f
+cw_vb_det vb_det vss 5f
+cw_vg_ref vg_ref vss 5f
+cw_pvg    pvg    vss 3f
+cw_vcm    vcm    vss 5f
+
+.ends bias
