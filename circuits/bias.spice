@@ -14,10 +14,17 @@ XRS src vss vss sky130_fd_pr__res_high_po w=1 l=27                              
 XMP1 nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
 XMP2 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
 
-* Start-up from the bench current. With the core off, nb_if sits at 0 V and this
-* device pulls pcore down. Running, its source and gate sit at matched N-unit
-* voltages, so it stays off.
-XMST pcore nb_mix nb_if vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ kick within the ramp
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* A bench-current pull-up holds start_on high while nb_if is low, so XMST
+* pulls pcore down. Once the core runs, the N unit at nb_if overpowers the
+* pull-up and XMST turns off.
+XMSU start_on pvg vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ 1.25 uA of bench current
+XMSD start_on nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ N unit, trips near 0.6 V
+XMST pcore start_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong kick
+cw_start_on start_on vss 2f
 
 * ------------------------------------------------------------------------------
 * Bench current
