@@ -36,9 +36,9 @@ xslicer vdd 0 env env_ref data pb_slc slicer
 * Slicer alone on a slow ramp
 * ------------------------------------------------------------------------------
 
-* A second slicer sees env_ref plus a ramp of 0.1 V/us through 10 kohm, so its
-* trip is read as the ramp value where its output rises.
-vramp ramp 0 pwl(0 0 3.5u 0.35)
+* A second slicer sees env_ref plus a ramp of 0.11 V/us through 10 kohm, up to
+* 0.2 V and back. Its trips are read as the ramp values where its output moves.
+vramp ramp 0 pwl(0 0 1.75u 0.2 3.5u 0)
 eramp ramp_env env_ref ramp 0 1
 rramp ramp_env env_probe 10k
 xprobe vdd 0 env_probe env_ref data_probe pb_slc slicer
@@ -58,9 +58,11 @@ echo "step_v = $&step_v"
 let vmid = v(vdd)[0]/2
 let probe = v(env_probe) - v(env_ref)
 let trip = -1
+let trip_down = -1
 let rise_at = -1
 let fall_at = -1
 meas tran trip find probe when v(data_probe)=vmid rise=1
+meas tran trip_down find probe when v(data_probe)=vmid fall=1
 meas tran rise_at when v(data)=vmid rise=1
 meas tran fall_at when v(data)=vmid fall=1
 let trip_v = trip
@@ -69,6 +71,8 @@ let rise_ns = (rise_at - 1u)*1e9
 let fall_ns = (fall_at - 2.5u)*1e9
 echo "trip_v = $&trip_v"
 echo "step_ratio = $&step_ratio"
+let hysteresis_mv = (trip - trip_down)*1000
+echo "hysteresis_mv = $&hysteresis_mv"
 echo "data_rise_ns = $&rise_ns"
 echo "data_fall_ns = $&fall_ns"
 .endc

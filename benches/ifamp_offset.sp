@@ -31,5 +31,19 @@ set num_threads=1
 op
 let offset_mv = 1000*abs(v(out_p)-v(out_n))
 echo "offset_mv = $&offset_mv"
+
+* Lowest voltage across a tail source over the five stages
+let tail_min_v = 10
+foreach stage 1 2 3 4 5
+  let tail_p = v(xifamp.x{$stage}.src_p)
+  let tail_n = v(xifamp.x{$stage}.src_n)
+  if tail_p < tail_min_v
+    let tail_min_v = tail_p
+  end
+  if tail_n < tail_min_v
+    let tail_min_v = tail_n
+  end
+end
+echo "tail_min_v = $&tail_min_v"
 .endc
 .end

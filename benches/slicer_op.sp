@@ -3,11 +3,14 @@ slicer operating point
 * slicer_op.sp         slicer tail headroom and block currents
 * ==============================================================================
 
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
 * ------------------------------------------------------------------------------
 * Supplies, one a block
 * ------------------------------------------------------------------------------
 
 vdd    vdd     0 {vdd}
+vss    vss     0 0
 vbias  vdd vdd_bias   0
 vifamp vdd vdd_ifamp  0
 venv   vdd vdd_envdet 0
@@ -25,6 +28,13 @@ xbias   vdd_bias   0 ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det bias
 xifamp  vdd_ifamp  0 if_p if_n vcm out_p out_n nb_if ifamp
 xenvdet vdd_envdet 0 out_p out_n env env_ref nb_det vb_det envdet
 xslicer vdd_slicer 0 env env_ref data pb_slc slicer
+xload   data vss vss vdd vdd data_load sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Probe for the detector filter pole
+* ------------------------------------------------------------------------------
+
+iprobe 0 env dc 0 ac 1
 
 .control
 set num_threads=1
@@ -45,5 +55,15 @@ echo "vb_det_v = $&v(vb_det)"
 echo "env_v = $&v(env)"
 echo "env_ref_v = $&v(env_ref)"
 echo "data_v = $&v(data)"
+
+* The pole is where the impedance at env falls 3 dB below its low-frequency
+* value, read above the coupling poles.
+ac dec 40 100k 100meg
+let zenv = mag(v(env))
+let zlow = zenv[0]
+let env_pole = -1
+meas ac env_pole when zenv=zlow/sqrt(2) fall=1
+let env_pole_mhz = env_pole/1e6
+echo "env_pole_mhz = $&env_pole_mhz"
 .endc
 .end

@@ -32,16 +32,16 @@ XM6 drain_b drain_a vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 nf=1 ad=0.48 as=0
 
 XM7  mirror drain_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ copies the diode loads
 XM8  stage drain_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XM9  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vsg at ss, 0 C
 XM10 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Output buffer
 * ------------------------------------------------------------------------------
 
-XM11 data_b stage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM11 data_b stage vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small, light on stage
 XM12 data_b stage vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM13 data data_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM13 data data_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ drives one logic gate
 XM14 data data_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
