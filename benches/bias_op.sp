@@ -18,7 +18,7 @@ echo "pb_slc_v = $&v(pb_slc)"
 echo "vg_ref_v = $&v(vg_ref)"
 echo "vcm_v = $&v(vcm)"
 echo "vb_det_v = $&v(vb_det)"
-let icore = -i(vdd) - 10u
+let icore = (-i(vdd) - 10u)*1e6
 echo "idd_ua = $&icore"
 .endc
 .end
