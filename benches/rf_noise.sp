@@ -1,0 +1,49 @@
+rf_noise: noise figure of the RF gain stage from the 50 ohm port
+* ==============================================================================
+* rf_noise.sp          gain stage noise figure and operating point
+* ==============================================================================
+
+.include mixer_bench.inc
+
+Vdd    vdd 0 {vdd}
+Xbias  vdd 0 nb_mix vg_ref bias_fixture
+
+* The noise figure is the total output noise over the part due to the port
+* resistor alone. That part is taken as the difference between copy a, whose
+* port resistor is noisy, and copy b, whose port resistor is noiseless.
+Vpa    src_a 0 dc 0 ac 1
+Rpa    src_a port_a 50
+Xmat_a port_a rf_a 0 board_match
+Xlo_a  vdd 0 lop_a lon_a lo_static
+Xmix_a vdd 0 rf_a lop_a lon_a ifp_a ifn_a nb_mix vg_ref mixer
+Cifp_a ifp_a 0 150f
+Cifn_a ifn_a 0 150f
+
+Vpb    src_b 0 dc 0 ac 1
+Rpb    src_b port_b 50 noisy=0
+Xmat_b port_b rf_b 0 board_match
+Xlo_b  vdd 0 lop_b lon_b lo_static
+Xmix_b vdd 0 rf_b lop_b lon_b ifp_b ifn_b nb_mix vg_ref mixer
+Cifp_b ifp_b 0 150f
+Cifn_b ifn_b 0 150f
+
+.control
+set num_threads=1
+save xmix_a.g vg_ref @m.xmix_a.xamp.xmn.msky130_fd_pr__nfet_01v8[id]
+
+* operating point
+op
+let gain_id_ua = @m.xmix_a.xamp.xmn.msky130_fd_pr__nfet_01v8[id]*1e6
+let g_error_mv = abs(v(xmix_a.g) - v(vg_ref))*1e3
+print gain_id_ua g_error_mv
+
+* noise at 2.44 GHz
+save onoise_spectrum
+noise v(xmix_a.out) Vpa lin 1 2.44g 2.44g
+noise v(xmix_b.out) Vpb lin 1 2.44g 2.44g
+let total_a = noise1.onoise_spectrum^2
+let total_b = noise2.onoise_spectrum^2
+let nf_db = 10*log10(total_a/(total_a - total_b))
+print nf_db
+.endc
+.end

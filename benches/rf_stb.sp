@@ -1,0 +1,58 @@
+rf_stb: loop gain of the RF gain stage self-bias by Tian's method
+* ==============================================================================
+* rf_stb.sp            gain stage feedback loop margin
+* ==============================================================================
+
+.include mixer_bench.inc
+
+* The helpers are included here because signoff inserts only the cells that
+* a deck instantiates, and this deck wires the helpers itself.
+.include ../circuits/mixer.spice
+
+Vdd    vdd 0 {vdd}
+Xbias  vdd 0 nb_mix vg_ref bias_fixture
+Vport  src 0 dc 0
+Rport  src port 50
+Xmatch port rf_in 0 board_match
+Xlo    vdd 0 lo_p lo_n lo_static
+Cifp   if_p 0 150f
+Cifn   if_n 0 150f
+
+* mixer wired as its top, opened between the feedback resistor and the gate
+Xamp   vdd 0 rf_in in tap out g pbias mixer_amp
+Xcore  vdd 0 out g lo_p lo_n if_p if_n tg mixer_core
+Xlocal vdd 0 nb_mix pb tg mixer_bias
+Xservo vdd 0 g vg_ref pb pbias mixer_servo
+
+* Tian probe
+Vi     tap in dc 0 ac 0
+Ii     0 tap dc 0 ac 0
+
+.control
+set num_threads=1
+save tap i(Vi)
+alter Vi acmag=1
+alter Ii acmag=0
+ac dec 20 1k 20g
+alter Vi acmag=0
+alter Ii acmag=1
+ac dec 20 1k 20g
+let loop = -1/(1 - 1/(2*(ac1.i(vi)*ac2.v(tap) - ac1.v(tap)*ac2.i(vi)) + ac1.v(tap) + ac2.i(vi)))
+let loop_mag = mag(loop)
+let loop_deg = 180/pi*cph(loop)
+let dc_gain = loop_mag[0]
+print dc_gain
+
+* margin at the first unity crossing
+if vecmax(loop_mag) > 1
+  meas ac ugf when loop_mag=1 fall=1
+  meas ac phase_at find loop_deg when loop_mag=1 fall=1
+  let ugf_mhz = ugf/1e6
+  let phase_margin_deg = 180 + phase_at
+  print ugf_mhz phase_margin_deg
+else
+  echo "note: loop gain below 1 at every frequency, no crossover"
+  echo "phase_margin_deg = 180"
+end
+.endc
+.end

@@ -1,0 +1,126 @@
+* ==============================================================================
+* mixer.spice          current-reused mixer with node g servo
+* ==============================================================================
+* After the current-reused mixer of Zhang, Kuang and Wu, "An ultra-low-power
+* RF transceiver for WBANs in medical applications", Journal of Semiconductors
+* 32(6), 2011, section 3.1.1. The stage split into helper subcircuits lets the
+* stability benches open each loop at a real port.
+
+* ------------------------------------------------------------------------------
+* RF gain stage above node g
+* ------------------------------------------------------------------------------
+* tap is the gate end of the feedback resistor and is wired to in by the top.
+.subckt mixer_amp vdd vss rf_in in tap out g pbias
+XCdc   rf_in in   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                  $ 1.25 pF DC block
+* gain NMOS body on g, in its own deep n-well
+XMn    out in g g sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
++      ad=0.87 as=1.31 pd=7.2 ps=10.6                                   $ gm per fF of input
+XMp    out gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4
++      ad=1.45 as=1.74 pd=12.9 ps=15.4                                  $ 0.45 V drop at ss
+XCp    in gp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12                      $ 0.29 pF RF to PMOS
+XRb    pbias gp vss sky130_fd_pr__res_high_po w=0.35 l=22               $ 23 k, isolates RF
+XRf    out tap vss sky130_fd_pr__res_high_po w=0.35 l=147               $ 150 k self-bias
+XCg    g vss  sky130_fd_pr__cap_mim_m3_1 w=100 l=100                    $ 20 pF, g at AC ground
+
+* RF load
+* The resistive load keeps the output within about 50 degrees of the inverted
+* input, because a mainly capacitive load turns Cgd into an input conductance.
+XRl    out ld vss sky130_fd_pr__res_high_po w=1 l=7.1                   $ 2.7 k
+XCl    ld g   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                      $ 1 pF, DC open
+cw_rf  rf_in vss 5f
+cw_in  in vss 3f
+cw_gp  gp vss 2f
+cw_out out vss 4f
+cw_g   g vss 10f
+cw_ld  ld vss 2f
+.ends mixer_amp
+
+* ------------------------------------------------------------------------------
+* Single-balanced mixer below node g
+* ------------------------------------------------------------------------------
+.subckt mixer_core vdd vss out g lo_p lo_n if_p if_n tg
+* IF loads and LO filter
+XRlp   g if_p vss sky130_fd_pr__res_high_po w=6 l=1.5                   $ 150 ohm
+XRln   g if_n vss sky130_fd_pr__res_high_po w=6 l=1.5                   $ 150 ohm
+XClp   g if_p sky130_fd_pr__cap_mim_m3_1 w=46 l=46                      $ 4.2 pF, 250 MHz pole
+XCln   g if_n sky130_fd_pr__cap_mim_m3_1 w=46 l=46                      $ 4.2 pF, 250 MHz pole
+
+* LO switches
+XMsp   if_p lo_p sw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
++      ad=0.73 as=1.09 pd=6.2 ps=9.2                                    $ 15 fF gate
+XMsn   if_n lo_n sw vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
++      ad=0.73 as=1.09 pd=6.2 ps=9.2                                    $ 15 fF gate
+
+* RF transconductor
+XMt    sw tg vss vss sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 nf=28
++      ad=3.41 as=3.65 pd=31.4 ps=33.8                                  $ 28 replica fingers
+XCt    out tg sky130_fd_pr__cap_mim_m3_1 w=14 l=14                      $ 0.39 pF RF coupling
+cw_ifp if_p vss 3f
+cw_ifn if_n vss 3f
+cw_sw  sw vss 4f
+cw_tg  tg vss 3f
+.ends mixer_core
+
+* ------------------------------------------------------------------------------
+* Local bias
+* ------------------------------------------------------------------------------
+.subckt mixer_bias vdd vss nb_mix pb tg
+XMb    pb nb_mix vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ half N unit, 5 uA
+XMbp   pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
++      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ low Vov for the servo tails
+
+* transconductor replica
+XMrp   tr pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
++      ad=4.64 as=4.64 pd=32.6 ps=32.6                                  $ 10 uA
+XMr    tr tr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++      ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ one transconductor finger
+XRt    tr tg vss sky130_fd_pr__res_high_po w=0.35 l=49                  $ 50 k bias feed
+cw_pb  pb vss 2f
+cw_tr  tr vss 2f
+.ends mixer_bias
+
+* ------------------------------------------------------------------------------
+* Servo holding node g at vg_ref
+* ------------------------------------------------------------------------------
+* The servo crosses near 100 kHz, well below the self-bias loop. Both loops
+* act on node g, and they ring when their crossovers come together.
+.subckt mixer_servo vdd vss g vg_ref pb pbias
+* degenerated PMOS pair
+XMta   sa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 2.5 uA tail
+XMtb   sb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 2.5 uA tail
+XRs    sa sb vss sky130_fd_pr__res_high_po w=0.35 l=1000                $ 1 M, gm near 2 uS
+XMa    ya g sa vdd sky130_fd_pr__pfet_01v8 w=8 l=1
++      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ weak inversion, low offset
+XMbb   yb vg_ref sb vdd sky130_fd_pr__pfet_01v8 w=8 l=1
++      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ weak inversion, low offset
+XMla   ya yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror load
+XMlb   yb yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror load
+
+* dominant pole
+XCz    ya vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                    $ 20 pF
+
+* current into the PMOS gate mirror
+XMs    pbias ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
++      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ 7.5 uA, mirror need at balance
+XMd    pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ gain PMOS over 24
+cw_ya  ya vss 2f
+cw_pbs pbias vss 3f
+cw_sa  sa vss 2f
+cw_sb  sb vss 2f
+.ends mixer_servo
+
+* ------------------------------------------------------------------------------
+* Top
+* ------------------------------------------------------------------------------
+.subckt mixer vdd vss rf_in lo_p lo_n if_p if_n nb_mix vg_ref
+Xamp   vdd vss rf_in in in out g pbias mixer_amp
+Xcore  vdd vss out g lo_p lo_n if_p if_n tg mixer_core
+Xbias  vdd vss nb_mix pb tg mixer_bias
+Xservo vdd vss g vg_ref pb pbias mixer_servo
+.ends mixer
