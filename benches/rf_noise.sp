@@ -29,13 +29,19 @@ Cifn_b ifn_b 0 150f
 
 .control
 set num_threads=1
-save xmix_a.g vg_ref @m.xmix_a.xamp.xmn.msky130_fd_pr__nfet_01v8[id]
+save xmix_a.g vg_ref xmix_a.out xmix_a.pbias ifp_a xmix_a.xcore.sw
+save @m.xmix_a.xamp.xmn.msky130_fd_pr__nfet_01v8[id]
 
-* operating point
+* operating point and stack voltages
 op
 let gain_id_ua = @m.xmix_a.xamp.xmn.msky130_fd_pr__nfet_01v8[id]*1e6
 let g_error_mv = abs(v(xmix_a.g) - v(vg_ref))*1e3
-print gain_id_ua g_error_mv
+let out_v = v(xmix_a.out)
+let pmos_gate_v = v(xmix_a.pbias)
+let g_v = v(xmix_a.g)
+let if_v = v(ifp_a)
+let sw_v = v(xmix_a.xcore.sw)
+print gain_id_ua g_error_mv out_v pmos_gate_v g_v if_v sw_v
 
 * noise at 2.44 GHz
 save onoise_spectrum

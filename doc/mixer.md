@@ -1,0 +1,72 @@
+# Current-reused mixer
+
+## 1 Design
+
+The mixer follows the current-reused mixer of "An ultra-low-power RF transceiver for WBANs in medical applications" (Zhang, Kuang and Wu, Journal of Semiconductors, 2011), section 3.1.1. A complementary RF gain stage sits above node g and a single-balanced mixer below it, so both share one stack current of about 160 uA at tt.
+
+RF enters through a 1.25 pF MIM DC block, which keeps the board's series inductor from pulling the gain NMOS gate to ground. The gain NMOS has its source and body on node g and is self-biased through a 150 kohm res_high_po from the output. The gain PMOS takes RF through its own 0.29 pF MIM capacitor and its gate bias through 23 kohm from the servo. A 2.7 kohm load, AC-coupled to node g, keeps the output within about 50 degrees of the inverted input. Without it the output lags by about 67 degrees and Cgd turns into an input conductance that halves the input resistance. The gain stage input then stays near 11 kohm, which the Q 15 board match needs.
+
+Node g is decoupled by 20 pF and held at vg_ref by a servo. Its degenerated PMOS pair drives an NMOS that sets the current of a diode-connected PMOS, which the gain PMOS mirrors. The servo therefore sets the PMOS current, and any mirror error or rectified signal current moves the PMOS gate rather than node g. A 20 pF capacitor at the OTA output makes the servo cross between 70 and 150 kHz, below the self-bias loop.
+
+Below node g, two 150 ohm res_high_po loads, each shunted by 4.2 pF, feed two W=5 um LO switches. The RF transconductor has 28 fingers of 0.84 um and is biased from a one-finger replica carrying 10 uA from a local mirror of nb_mix. RF reaches it from the gain stage output through 0.39 pF.
+
+## 2 Ports
+
+The ports are listed below in subcircuit order.
+
+| Port   | Direction | Description |
+|--------|-----------|-------------|
+| vdd    | supply    | 1.62 to 1.98 V |
+| vss    | supply    | ground |
+| rf_in  | input     | RF from the board match, DC-blocked on chip |
+| lo_p   | input     | LO, rail to rail |
+| lo_n   | input     | LO, rail to rail, antiphase |
+| if_p   | output    | IF, near vg_ref, into MIM coupling of the IF amplifier |
+| if_n   | output    | IF, near vg_ref |
+| nb_mix | bias      | N unit gate voltage (10 uA) |
+| vg_ref | bias      | node g reference, about 0.35 V, high impedance |
+
+## 3 Operating point
+
+The stack voltages at ss_cold are given below (rf_noise at ss_cold, schematic, LO static with both switches on).
+
+| Node                          | Voltage |
+|-------------------------------|---------|
+| vdd                           | 1.620 V |
+| gain stage output (PMOS drain)| 1.211 V |
+| PMOS gate                     | 0.455 V |
+| node g                        | 0.314 V |
+| if_p                          | 0.299 V |
+| switch source (transconductor drain) | 0.276 V |
+
+## 4 Results
+
+The figures below come from the schematic with the bench bias fixture and 150 fF loads on if_p and if_n. IF and RF levels are for -50 dBm available at the 50 ohm port. The conversion gain is the differential IF amplitude at 25 MHz over the amplitude at the gain stage input.
+
+| Figure (bench)                     | Limit    | tt    | ss_cold | ss_hot | ff_cold | ff_hot |
+|------------------------------------|----------|-------|---------|--------|---------|--------|
+| nf_db (rf_noise)                   | 10 max   | 2.48  | 2.33    | 2.30   | 2.68    | 2.66   |
+| gain_id_ua (rf_noise)              | 100 min  | 159.6 | 175.2   | 200.8  | 125.0   | 149.4  |
+| g_error_mv (rf_noise)              | 50 max   | 0.8   | 0.7     | 2.6    | 4.8     | 4.0    |
+| phase_margin_deg (rf_stb)          | 45 min   | 113.4 | 82.5    | 108.1  | 123.1   | 125.6  |
+| ugf_mhz (rf_stb)                   |          | 0.224 | 0.246   | 0.161  | 0.229   | 0.241  |
+| phase_margin_deg (g_loop)          | 45 min   | 78.4  | 62.8    | 77.6   | 82.1    | 83.0   |
+| ugf_mhz (g_loop)                   |          | 0.086 | 0.146   | 0.073  | 0.087   | 0.078  |
+| cin_ff (rf_input)                  | 80 max   | 32.7  | 33.7    | 33.5   | 31.8    | 31.7   |
+| rin_kohm (rf_input)                |          | 10.8  | 10.1    | 10.4   | 11.9    | 12.1   |
+| s11_db (rf_input)                  | -10 max  | -31.8 | -19.1   | -20.4  | -24.0   | -22.5  |
+| vin_mv_peak (mixer_conv)           |          | 15.9  | 15.5    | 15.7   | 16.4    | 16.5   |
+| rf_gain_db (mixer_conv)            |          | 6.9   | 7.2     | 6.8    | 6.1     | 6.0    |
+| if_mv_peak (mixer_conv)            |          | 6.1   | 6.5     | 6.7    | 4.4     | 4.6    |
+| conv_gain_db (mixer_conv)          |          | -8.3  | -7.6    | -7.5   | -11.5   | -11.1  |
+| lo_leak_mv (mixer_conv)            |          | 2.9   | 2.6     | 3.1    | 2.6     | 3.2    |
+| g_burst_mv (mixer_conv)            | 50 max   | 22.4  | 26.3    | 24.4   | 14.6    | 14.7   |
+| idd_ua (mixer_conv)                |          | 184.7 | 198.3   | 223.3  | 150.8   | 175.5  |
+
+## 5 Open problems
+
+The IF output is 4.4 to 6.7 mV peak against the 8 to 12 mV of the gain plan. The gain stage gives 6 to 7 dB at 2.44 GHz, because more gain with the same Cgd lowers the input resistance below what the match needs. The transconductor reaches about -15 dB from its gate with 150 ohm loads. A higher IF load or more stack current would close the gap, and both change the plan's noise and current budgets.
+
+The mixer draws 185 uA at tt against a 160 uA budget, of which about 25 uA feed the replica, the local P bias and the servo. The stack current spreads from 125 to 201 uA over the corners.
+
+Every bench uses a bias fixture (10 uA into one N unit and a divider from vdd for vg_ref) until the bias block exists. vg_ref therefore tracks vdd, from 0.31 V at ss to 0.38 V at ff. Mismatch has not been run.
