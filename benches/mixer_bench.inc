@@ -1,33 +1,13 @@
 * ==============================================================================
-* mixer_bench.inc      bias fixture, board match and LO drive
+* mixer_bench.inc      bias, loads, board match and LO drive
 * ==============================================================================
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------------------------
-* Bias fixture
-* ------------------------------------------------------------------------------
-* Stands in for the bias block, which does not exist yet: a 10 uA bench
-* current into one N unit for nb_mix and a divider for vg_ref.
-.subckt bias_fixture vdd vss nb_mix vg_ref
-Ibias  vdd nb_mix 10u
-XMn    nb_mix nb_mix vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58
-Rtop   vdd vg_ref 806k
-Rbot   vg_ref vss 194k
-Cref   vg_ref vss 1p
-.ends bias_fixture
-
-* ------------------------------------------------------------------------------
 * Board match
 * ------------------------------------------------------------------------------
-* Series L from the 50 ohm port and shunt C at rf_in, loaded Q 15.
-.param lmatch = 48.66n
-.param cboard = 54.6f
-.subckt board_match port rf_in vss
-Lser   port rf_in {lmatch}
-Cshunt rf_in vss {cboard}
-.ends board_match
+.include board_match.spice
 
 * ------------------------------------------------------------------------------
 * LO drive

@@ -7,7 +7,8 @@ mixer_conv: conversion gain, LO leakage and node g over a -50 dBm burst
 
 Vdd    vdd 0 {vdd}
 Vmix   vdd_mix 0 {vdd}
-Xbias  vdd 0 nb_mix vg_ref bias_fixture
+Ibias  vdd ibias 10u
+Xbias  vdd 0 ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det bias
 Xlo    vdd 0 lo_p lo_n lo_drive
 
 * -50 dBm available is 2 mV peak open circuit, burst from 200 ns
@@ -15,8 +16,8 @@ Vport  src 0 dc 0 sin(0 2m 2.44g 200n)
 Rport  src port 50
 Xmatch port rf_in 0 board_match
 Xmix   vdd_mix 0 rf_in lo_p lo_n if_p if_n nb_mix vg_ref mixer
-Cifp   if_p 0 150f
-Cifn   if_n 0 150f
+Xifa vdd 0 if_p if_n vcm outp outn nb_if ifamp
+Xdet vdd 0 outp outn env envr nb_det vb_det envdet
 
 .control
 set num_threads=1

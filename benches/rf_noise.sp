@@ -6,7 +6,8 @@ rf_noise: noise figure of the RF gain stage from the 50 ohm port
 .include mixer_bench.inc
 
 Vdd    vdd 0 {vdd}
-Xbias  vdd 0 nb_mix vg_ref bias_fixture
+Ibias  vdd ibias 10u
+Xbias  vdd 0 ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det bias
 
 * The noise figure is the total output noise over the part due to the port
 * resistor alone. That part is taken as the difference between copy a, whose
@@ -16,16 +17,16 @@ Rpa    src_a port_a 50
 Xmat_a port_a rf_a 0 board_match
 Xlo_a  vdd 0 lop_a lon_a lo_static
 Xmix_a vdd 0 rf_a lop_a lon_a ifp_a ifn_a nb_mix vg_ref mixer
-Cifp_a ifp_a 0 150f
-Cifn_a ifn_a 0 150f
+Xifa_a vdd 0 ifp_a ifn_a vcm outp_a outn_a nb_if ifamp
+Xdet_a vdd 0 outp_a outn_a env_a envr_a nb_det vb_det envdet
 
 Vpb    src_b 0 dc 0 ac 1
 Rpb    src_b port_b 50 noisy=0
 Xmat_b port_b rf_b 0 board_match
 Xlo_b  vdd 0 lop_b lon_b lo_static
 Xmix_b vdd 0 rf_b lop_b lon_b ifp_b ifn_b nb_mix vg_ref mixer
-Cifp_b ifp_b 0 150f
-Cifn_b ifn_b 0 150f
+Xifa_b vdd 0 ifp_b ifn_b vcm outp_b outn_b nb_if ifamp
+Xdet_b vdd 0 outp_b outn_b env_b envr_b nb_det vb_det envdet
 
 .control
 set num_threads=1

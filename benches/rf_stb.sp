@@ -10,13 +10,14 @@ rf_stb: loop gain of the RF gain stage self-bias by Tian's method
 .include ../circuits/mixer.spice
 
 Vdd    vdd 0 {vdd}
-Xbias  vdd 0 nb_mix vg_ref bias_fixture
+Ibias  vdd ibias 10u
+Xbias  vdd 0 ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det bias
 Vport  src 0 dc 0
 Rport  src port 50
 Xmatch port rf_in 0 board_match
 Xlo    vdd 0 lo_p lo_n lo_static
-Cifp   if_p 0 150f
-Cifn   if_n 0 150f
+Xifa vdd 0 if_p if_n vcm outp outn nb_if ifamp
+Xdet vdd 0 outp outn env envr nb_det vb_det envdet
 
 * mixer wired as its top, opened between the feedback resistor and the gate
 Xamp   vdd 0 rf_in in tap out g pbias mixer_amp

@@ -43,6 +43,13 @@ def read_wrdata(path, columns=2):
     return data
 
 
+def with_corner(deck, header, netlist):
+    """A plain bench deck with the corner's header and the cells included
+    after its title line."""
+    title, _, body = Path(deck).read_text().partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
 def fill_template(template, values):
     text = Path(template).read_text()
     for key, value in values.items():
@@ -53,11 +60,12 @@ def fill_template(template, values):
     return text
 
 
-def run_ngspice(deck_text, folder, name):
+def run_ngspice(deck_text, folder, name, sourcepath=()):
     """Runs one deck in batch mode in folder and returns its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    search = "".join(f" '{path}'" for path in sourcepath)
+    (folder / ".spiceinit").write_text(SPICEINIT + (f"setcs sourcepath = ( $sourcepath{search} )\n" if search else ""))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
