@@ -120,5 +120,7 @@ receiver configuration, either locked or the project's own.
        Cgd adds w Cgd A of input conductance and the 11 kohm input the match
        needs falls to about 2 kohm.
      - Critical
-     - See the mixer section of the datasheet.
-     - ``input_match``, ``rf_noise_figure``, ``mixer_conv`` levels
+     - The feedback resistor is 150 kohm, and a res_high_po load AC-coupled
+       to node g holds the output within about 50 degrees of the inverted
+       input at a gain near 2.6, so the input stays at 10 to 12 kohm.
+     - ``input_match`` (rf_input, every corner), ``rf_noise_figure``
