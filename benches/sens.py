@@ -16,7 +16,7 @@ from scripts.spice_io import parse_figures, run_ngspice, with_corner  # noqa: E4
 BOLTZMANN  = 1.380649e-23
 T0         = 290.0
 SOURCE_R   = 50.0
-PORT_PEAK  = 2e-3     # open-circuit peak of mixer_conv's -50 dBm source
+PORT_PEAK  = 2e-3     # open-circuit peak of the -50 dBm source in sens_gain
 SNR_DB     = 12.0     # envelope-detected OOK near a bit error rate of 1e-3
 IF_BAND_HZ = 45e6     # 5 to 50 MHz, the band of the IF noise figure
 
@@ -37,7 +37,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
 
     nf_rf_db = need(run("rf_noise", folder), "nf_db", "rf_noise")
-    if_peak = need(run("mixer_conv", folder), "if_mv_peak", "mixer_conv") * 1e-3
+    if_peak = need(run("sens_gain", folder), "if_mv_peak", "sens_gain") * 1e-3
     ac = run("ifamp_ac", folder)
     band_hz = (need(ac, "f_high_mhz", "ifamp_ac") - need(ac, "f_low_mhz", "ifamp_ac")) * 1e6
     if_noise = need(run("ifamp_noise", folder), "noise_uvrms", "ifamp_noise") * 1e-6
