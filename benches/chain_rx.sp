@@ -25,7 +25,7 @@ Venv   envelope 0 PWL(__ENVELOPE__)
 Brf    open     0 V = __VS_PEAK__ * v(envelope) * sin(2 * 3.141592653589793 * 2.44e9 * time)
 __NOISE__
 Rport  noisy    port 50
-xmatch port     rf_in board_match
+xmatch port     rf_in 0 board_match
 
 * ------------------------------------------------------------------------------
 * Receiver, held at the searched code

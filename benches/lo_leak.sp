@@ -14,7 +14,7 @@ Vdd        vdd 0 {vdd}
 Ibias      vdd ibias 10u
 xbias      vdd 0 ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det    bias
 Rport      port 0 50
-xmatch     port rf_in board_match
+xmatch     port rf_in 0 board_match
 xmixer     vdd 0 rf_in lo_p lo_n if_p if_n nb_mix vg_ref               mixer
 xring      vdd 0 c8 c7 c6 c5 c4 c3 c2 c1 c0 lo_p lo_n lo_clk            ring
 xprescaler vdd 0 lo_clk lo_div                                         prescaler

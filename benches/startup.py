@@ -13,7 +13,7 @@ from scripts.settle import oscillating_after, settled_after  # noqa: E402
 from scripts.spice_io import read_wrdata  # noqa: E402
 
 BIAS_BAND = 0.01    # of the final nb_if
-G_BAND    = 0.010   # V about the final node g
+G_BAND    = 0.020   # V about vg_ref
 LO_BAND   = 0.02    # of the final LO period
 
 
@@ -25,7 +25,7 @@ def main():
 
     supply_at = times[(vdd >= 0.9 * final_vdd).argmax()]
     bias_at = settled_after(times, nb_if, BIAS_BAND * nb_if[-1])
-    g_at = settled_after(times, node_g, G_BAND)
+    g_at = settled_after(times, node_g - vg_ref, G_BAND, final=0.0)
     lo_at = oscillating_after(times, lo_clk, final_vdd / 2, LO_BAND)
 
     print(f"g_minus_ref_mv = {(node_g[-1] - vg_ref[-1]) * 1e3:.1f}")

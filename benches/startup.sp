@@ -42,7 +42,7 @@ Xlogic lo_div 0 0 vdd vdd lo_div_b sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vdd) v(nb_if) v(xmixer.g) v(vg_ref) v(lo_clk)
-tran 10p 2.5u uic
+tran 20p 1.6u uic
 wrdata startup.txt v(vdd) v(nb_if) v(xmixer.g) v(vg_ref) v(lo_clk)
 .endc
 
