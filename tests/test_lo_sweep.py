@@ -1,0 +1,115 @@
+# ==============================================================================
+# test_lo_sweep.py     tests of the LO sweep measurement
+# ==============================================================================
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import lo_sweep  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# ------------------------------------------------------------------------------
+# Synthetic sweep
+# ------------------------------------------------------------------------------
+def synthetic_sweep(frequencies_mhz, duty=0.5, start=10e-9, dwell=4e-9, step=1e-12):
+    """Square-ish wave whose frequency changes at every window, continuous in phase."""
+    time_s = np.arange(0.0, start + len(frequencies_mhz) * dwell, step)
+    window = np.clip(((time_s - start) // dwell).astype(int), 0, len(frequencies_mhz) - 1)
+    rate   = np.where(time_s < start, frequencies_mhz[0], np.asarray(frequencies_mhz)[window]) * 1e6
+    phase  = np.cumsum(rate) * step
+    # A skewed duty cycle tells a rise-to-rise period from a rise-to-fall one.
+    fraction = phase % 1.0
+    voltage  = 1.8 * np.tanh(8 * (np.sin(2 * np.pi * fraction) - np.cos(np.pi * duty))) * 0.5 + 0.9
+    return time_s, voltage
+
+
+def test_known_frequencies_per_window():
+    known = [1300.0, 2415.0, 2432.0, 3100.0, 4800.0, 2000.0]
+    time_s, voltage = synthetic_sweep(known, duty=0.3)
+    measured, drift = lo_sweep.code_frequencies(time_s, voltage, codes=len(known))
+    assert np.allclose(measured, known, atol=1.0)
+    assert np.max(drift) < 2.0
+
+
+def test_alternating_periods_average_out():
+    # periods alternate 410 and 420 ps, as when the prescaler loads every other cycle
+    periods = np.tile([410e-12, 420e-12], 40)
+    crossings = np.concatenate([[0.0], np.cumsum(periods)])
+    for stop in (2.0e-9, 2.3e-9, 2.5e-9):
+        measured = lo_sweep.frequency_between(crossings, 0.0, stop)
+        assert measured == pytest.approx(1 / 415e-12, rel=1e-9)
+
+
+def test_factor_of_two_is_caught():
+    time_s, voltage = synthetic_sweep([2400.0, 2400.0])
+    measured, _ = lo_sweep.code_frequencies(time_s, voltage, codes=2)
+    assert abs(measured[0] - 2400.0) < 1.0
+    assert abs(measured[0] - 1200.0) > 100.0 and abs(measured[0] - 4800.0) > 100.0
+
+
+def test_rising_crossings_ignore_falling_edges():
+    time_s = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(lo_sweep.rising_crossings(time_s, voltage, 0.5), [0.5, 2.5])
+
+
+def test_window_mean_of_a_ramp():
+    time_s = np.linspace(0.0, 30e-9, 30001)
+    values = time_s * 1e9
+    # code 1 settles over 16 to 18 ns, where the ramp averages 17
+    assert lo_sweep.window_mean(time_s, values, 1, settle=2e-9) == pytest.approx(17.0, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Worst-case picks in both orders
+# ------------------------------------------------------------------------------
+def test_max_step_either_order():
+    assert lo_sweep.max_step([100.0, 103.0, 121.0, 125.0]) == pytest.approx(18.0)
+    assert lo_sweep.max_step([125.0, 121.0, 103.0, 100.0]) == pytest.approx(18.0)
+    assert lo_sweep.max_step([100.0, 118.0, 121.0, 125.0]) == pytest.approx(18.0)
+
+
+def test_best_code_either_order():
+    assert lo_sweep.best_code([2400.0, 2413.0, 2418.0, 2430.0]) == (1, pytest.approx(2.0))
+    assert lo_sweep.best_code([2430.0, 2418.0, 2413.0, 2400.0]) == (2, pytest.approx(2.0))
+    assert lo_sweep.best_code([2400.0, 2412.0, 2416.0, 2430.0]) == (2, pytest.approx(1.0))
+
+
+def test_mean_step_sign():
+    assert lo_sweep.mean_step([1000.0, 1005.0, 1010.0]) == pytest.approx(5.0)
+    assert lo_sweep.mean_step([1010.0, 1005.0, 1000.0]) == pytest.approx(-5.0)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        lo_sweep.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["lo_sweep_garbled.dat", "lo_sweep_empty.dat"])
+def test_garbled_file_fails(name):
+    with pytest.raises(ValueError):
+        lo_sweep.read_waveform(os.path.join(CASES, name))
+
+
+def test_missing_file_exits_nonzero(tmp_path):
+    script = os.path.join(HERE, "..", "scripts", "lo_sweep.py")
+    result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True)
+    assert result.returncode != 0
+
+
+def test_stopped_oscillation_fails():
+    time_s  = np.arange(0.0, 30e-9, 1e-12)
+    voltage = np.where(time_s < 12e-9, 0.9 + 0.9 * np.sin(2 * np.pi * 2.4e9 * time_s), 0.0)
+    with pytest.raises(ValueError):
+        lo_sweep.code_frequencies(time_s, voltage, codes=4)
