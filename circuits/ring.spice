@@ -93,7 +93,7 @@ XRB8G bot lb8 vss sky130_fd_pr__res_high_po w=0.35 l=2.23
 XRB8H bot lb8 vss sky130_fd_pr__res_high_po w=0.35 l=2.23
 XRBON bot vss vss sky130_fd_pr__res_high_po w=1.41 l=5.19
 
-* ring stages, sized for 2.6 GHz at ss with loads
+* ring stages, sized for top speed at ss with loads
 XA1 a0 a1 top bot vdd vss ring_inv wn=2.5 wp=5
 XA2 a1 a2 top bot vdd vss ring_inv wn=2.5 wp=5
 XA3 a2 a0 top bot vdd vss ring_inv wn=2.5 wp=5

@@ -2,8 +2,6 @@
 # ==============================================================================
 # lo_sweep.py          LO frequency per code from the sweep waveform
 # ==============================================================================
-"""Frequency of each code window of the lo_sweep transient."""
-
 import os
 import sys
 import time

@@ -1,0 +1,72 @@
+# limenrx LO path
+
+## 1 Design
+
+The LO is a free-running three-stage pseudo-differential ring oscillator. Each stage holds two inverters, one for each phase, and a pair of weak cross-coupled inverters keeps the two phases complementary. All ring inverters are supplied from a top node and a bottom node. A res_high_po array ties the top node to vdd and a mirror array ties the bottom node to vss, and both arrays are switched by the same 9-bit code, so the ring stays centred on vdd/2 and its buffers switch at every code. The frequency rises monotonically with the code because the array conductance does.
+
+Each array has an always-on leg that sets code 0 and nine binary-weighted legs. A leg is a PMOS switch at vdd and a resistor on the top side, and an NMOS switch at vss and a resistor on the bottom side. Switch widths follow the leg conductance, so the switch is the same share of every leg. Every switched leg uses 0.35 um wide res_high_po, and bits 6 to 8 are parallel copies of the bit 5 leg, because the kit's poly width bias would otherwise weight narrow and wide legs differently at the process corners. The code complements are made inside the block, and bits 6 to 8 have gate drivers scaled with their switches.
+
+LO buffers on the full rails isolate the ring from its loads. Two inverters drive lo_p and lo_n from the two phases of one stage, and two more drive lo_clk from the next stage. A spare first-stage inverter loads the other phase of that stage so that both phases see the same load.
+
+The prescaler contains four true-single-phase-clock toggle stages and an output buffer, so lo_div is lo_clk divided by 16 at CMOS levels. Each stage is a nine-transistor TSPC flip-flop whose output is fed back to its own input. The first stage runs at the full LO frequency and is sized up, the later stages are minimum size, and an inverter between stages buffers the dynamic output node.
+
+## 2 Ports
+
+The ports of both blocks are listed below.
+
+| Block     | Port       | Direction | Description                                   |
+|-----------|------------|-----------|-----------------------------------------------|
+| ring      | vdd, vss   | supply    | 1.62 to 1.98 V                                |
+| ring      | c8 to c0   | input     | tuning code, CMOS levels, c8 is the MSB       |
+| ring      | lo_p, lo_n | output    | complementary LO to the mixer switch gates    |
+| ring      | lo_clk     | output    | LO to the prescaler                           |
+| prescaler | vdd, vss   | supply    | 1.62 to 1.98 V                                |
+| prescaler | lo_clk     | input     | LO from the ring                              |
+| prescaler | lo_div     | output    | lo_clk divided by 16, CMOS levels             |
+
+## 3 Tuning array
+
+The legs of each array are listed below. Resistor values are at the typical corner and include the kit's head resistance.
+
+| Leg       | Weight | Resistor                  | PMOS switch    | NMOS switch    |
+|-----------|--------|---------------------------|----------------|----------------|
+| always on |        | 1.48 kohm, w 1.41 um      | none           | none           |
+| bit 0     | 1      | 102 kohm, w 0.35 um       | 0.42 um        | 0.42 um        |
+| bit 1     | 2      | 51 kohm                   | 0.55 um        | 0.42 um        |
+| bit 2     | 4      | 25.5 kohm                 | 1.4 um         | 0.7 um         |
+| bit 3     | 8      | 12.8 kohm                 | 2.8 um         | 1.4 um         |
+| bit 4     | 16     | 6.4 kohm                  | 5.6 um         | 2.8 um         |
+| bit 5     | 32     | 3.19 kohm                 | 11.2 um        | 5.6 um         |
+| bit 6     | 64     | 2 units of bit 5          | 22.4 um        | 11.2 um        |
+| bit 7     | 128    | 4 units of bit 5          | 45 um          | 22.4 um        |
+| bit 8     | 256    | 8 units of bit 5          | 90 um          | 45 um          |
+
+## 4 Verification
+
+Each bench below runs the schematic with junction areas and estimated wire loads. The ring's lo_p and lo_n each drive the gate of an nfet_01v8 (W 5 um, L 0.15 um) with source and drain at 0.3 V and 5 fF of wire, standing in for a mixer switch, and lo_clk drives the real prescaler. Code bits come from kit inverters.
+
+| Bench           | Figures                                      | Stimulus                                                       |
+|-----------------|----------------------------------------------|----------------------------------------------------------------|
+| lo_sweep        | best_error_mhz, max_step_mhz, and informative f_code0_mhz, f_code511_mhz, mean_step_mhz, best_code, settle_drift_mhz, ring_idd_ua, run_s | one transient that counts through all 512 codes, one code every 4 ns after 10 ns at code 0 |
+| prescaler       | ratio, idd_ua                                | pulse source with 30 ps edges through 50 ohm and two kit inverters, at fin_ghz |
+| prescaler_range | ratio_low, ratio_high, f_low_mhz, f_high_mhz | loaded rings held at code 0 and code 511, each with its own prescaler |
+
+The lo_sweep script (scripts/lo_sweep.py) reads lo_clk from the run folder, finds its rising crossings by interpolation, and takes each code's frequency over an even number of periods from 1.5 ns after the code change to the end of the window. The prescaler's first stage loads alternate LO cycles differently, which makes consecutive periods differ by about 1%, and an even count cancels that ripple. The 1.5 ns allows for the carry from code 255 to 256, the slowest code change. settle_drift_mhz compares the first and last pairs of periods in each window. The script writes lo_table.txt with one line per code (code and frequency in MHz) to the run folder.
+
+## 5 Results
+
+The figures below come from the schematic runs of lo_sweep and prescaler_range at each corner. The ring current is the average vdd current of the ring block at the best code.
+
+| Corner  | f(code 0) MHz | f(code 511) MHz | Best error MHz | Best code | Max step MHz | Mean step MHz | Ring current uA |
+|---------|---------------|-----------------|----------------|-----------|--------------|---------------|-----------------|
+| tt      | 1497          | 3540            | 1.99           | 114       | 12.04        | 4.00          | 705             |
+| ss_cold | 970           | 2487            | 0.08           | 451       | 12.08        | 2.97          | 682             |
+| ss_hot  | 1089          | 2557            | 0.61           | 395       | 12.39        | 2.87          | 694             |
+| ff_cold | 2091          | 4764            | 3.14           | 22        | 16.30        | 5.23          | 713             |
+| ff_hot  | 2133          | 4609            | 3.81           | 20        | 15.40        | 4.84          | 733             |
+
+The prescaler divides by exactly 16 at every corner, both when driven from 2.2 to 2.7 GHz in 0.1 GHz steps (prescaler) and when driven by the loaded ring at code 0 and code 511 (prescaler_range, from 973 MHz at ss_cold to 4764 MHz at ff_cold). Its supply current at 2.4 GHz is 87 uA at tt, 76 to 79 uA at ss and 95 to 98 uA at ff.
+
+## 6 Open points
+
+The ring draws about 705 uA at the target code at tt, above its 600 uA budget. The top code reaches 2487 MHz at ss_cold and 2557 MHz at ss_hot, short of the 2.6 GHz margin, and the mean step at both ss corners is just under 3 MHz. lo_sweep takes 13 to 16 minutes of CPU at one corner, against a plan of about 6 minutes.
