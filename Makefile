@@ -7,10 +7,11 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 
-BENCHES = chain lo_sweep prescaler prescaler_range ifamp_ac ifamp_noise ifamp_offset \
-          envdet_step slicer_op rf_noise rf_stb g_loop rf_input mixer_conv startup sens logic
+BENCHES = chain chain_noisy startup lo_leak lo_sweep prescaler prescaler_range rf_input \
+          rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
+          poly_noise ifamp_offset envdet_step slicer_op slicer_delay sens logic
 
-.PHONY: all check test signoff pending $(BENCHES)
+.PHONY: all build check test signoff pending $(BENCHES)
 
 all: check
 
@@ -22,8 +23,14 @@ $(BENCHES):
 	$(SIM) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
-# Tests and sign-off
+# Build, tests and sign-off
 # ------------------------------------------------------------------------------
+
+build:
+	mkdir -p build/rtl
+	iverilog -g2012 -s search_tb -o build/rtl/search.vvp rtl/lo_cal.sv model/lo_model.sv benches/search_tb.sv
+	iverilog -g2012 -s reset_tb -o build/rtl/reset.vvp rtl/lo_cal.sv benches/reset_tb.sv
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/lo_cal.sv; synth -top lo_cal; check -assert"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,4 +45,4 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: test signoff pending
+check: build test signoff pending

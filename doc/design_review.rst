@@ -53,7 +53,8 @@ receiver configuration, either locked or the project's own.
      - Major
      - Constant-gm reference on res_high_po for the IF tails, so stage gain
        is a resistor ratio.
-     - ``if_gain`` at every corner, ``if_gain_spread``
+     - ``if_gain`` at every corner, ``if_gain_floor`` and ``if_gain_ceiling``
+       with the goal ``if_gain_spread_db`` (4 dB at most)
    * - R5
      - At ss, 0 C, 1.62 V the detector output leaves no room for a slicer
        tail.
