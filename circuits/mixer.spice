@@ -102,17 +102,47 @@ XMlb   yb yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror load
 
 * dominant pole
-XCz    ya vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                    $ 20 pF
+* XRz is shorted by XMz once the timer has run out, so at the operating
+* point the capacitor sits on ya as before.
+XCz    yhold vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                 $ 20 pF
+XRz    ya yhold vss sky130_fd_pr__res_high_po w=0.35 l=8                $ 7.5 k, fast mode zero
+XMz    ya timer yhold vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
++      ad=2.9 as=2.9 pd=23.5 ps=23.5                                    $ zero far above the crossover
 
 * current into the PMOS gate mirror
 XMs    pbias ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ 7.5 uA, mirror need at balance
 XMd    pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ gain PMOS over 24
+
+* start-up charge of the hold capacitor
+* XMk charges yhold from the supply until XMs carries about 3.75 uA, 75% of
+* its least final current (ff_cold). A higher threshold leaves the aid on at
+* ff_cold.
+XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1
++      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ 1.9 uA reference
+XMv    start ya vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
++      ad=0.44 as=0.44 pd=3.58 ps=3.58                                  $ half copy of XMs
+XMk    vdd start yhold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
++      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ follower, off once start falls
+
+* fast mode after power-up
+* Until the timer passes about 0.4 V, XMx bypasses the 1 M degeneration and
+* XRz adds a zero, so the servo crosses near 1 MHz and node g settles within
+* a microsecond. The timer runs out after a few microseconds and stays at vdd.
+XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
++      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ about 0.3 uA
+XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40                   $ 3.2 pF
+XMx    sa timer sb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ few k while on
+
 cw_ya  ya vss 2f
+cw_yh  yhold vss 2f
 cw_pbs pbias vss 3f
 cw_sa  sa vss 2f
 cw_sb  sb vss 2f
+cw_st  start vss 2f
+cw_tm  timer vss 2f
 .ends mixer_servo
 
 * ------------------------------------------------------------------------------

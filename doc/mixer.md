@@ -10,6 +10,8 @@ Node g is decoupled by 20 pF and held at vg_ref by a servo. Its degenerated PMOS
 
 Below node g, two 150 ohm res_high_po loads, each shunted by 4.2 pF, feed two W=5 um LO switches. The RF transconductor has 28 fingers of 0.84 um and is biased from a one-finger replica carrying 10 uA from a local mirror of nb_mix. RF reaches it from the gain stage output through 0.39 pF.
 
+A start-up aid in the servo brings node g to vg_ref after the supply ramps up. While a half-size copy of the mirror NMOS carries less than 1.9 uA, a follower charges the servo capacitor from the supply, which takes ya to about 75% of the least final mirror current within 0.3 us. A 3.2 pF timer, charged by about 0.3 uA from the local P bias, holds the servo in a fast mode for the first few microseconds. In that mode a PMOS bypasses the 1 Mohm degeneration and the 20 pF capacitor sees ya through 7.5 kohm, which gives the zero that keeps the faster servo from ringing. Once the timer reaches vdd, the bypass is off and a wide NMOS shorts the 7.5 kohm resistor, so the servo at the operating point is the one described above. The aid adds about 2 uA of supply current (mixer_conv at tt, schematic).
+
 ## 2 Ports
 
 The ports are listed below in subcircuit order.
@@ -63,6 +65,13 @@ The figures below come from the schematic with the bench bias fixture and 150 fF
 | g_burst_mv (mixer_conv)            | 50 max   | 22.4  | 26.3    | 24.4   | 14.6    | 14.7   |
 | idd_ua (mixer_conv)                |          | 184.7 | 198.3   | 223.3  | 150.8   | 175.5  |
 
+The start-up figures below come from mix_start (schematic), which ramps the supply and the 10 uA bias current from 0 V in 100 ns with the bias block in place. The settling time counts from the supply reaching 90% until node g stays within 20 mV of vg_ref.
+
+| Figure (mix_start)                      | Limit    | tt    | ss_cold | ss_hot | ff_cold | ff_hot |
+|-----------------------------------------|----------|-------|---------|--------|---------|--------|
+| g_ready_ns                              | 1000 max | 936   | 927     | 979    | 781     | 767    |
+| g_late_mv (largest error after 1.09 us) | 20 max   | 17.8  | 13.9    | 16.6   | 4.9     | 3.1    |
+
 ## 5 Open problems
 
 The IF output is 4.4 to 6.7 mV peak against the 8 to 12 mV of the gain plan. The gain stage gives 6 to 7 dB at 2.44 GHz, because more gain with the same Cgd lowers the input resistance below what the match needs. The transconductor reaches about -15 dB from its gate with 150 ohm loads. A higher IF load or more stack current would close the gap, and both change the plan's noise and current budgets.
@@ -70,3 +79,5 @@ The IF output is 4.4 to 6.7 mV peak against the 8 to 12 mV of the gain plan. The
 The mixer draws 185 uA at tt against a 160 uA budget, of which about 25 uA feed the replica, the local P bias and the servo. The stack current spreads from 125 to 201 uA over the corners.
 
 Every bench uses a bias fixture (10 uA into one N unit and a divider from vdd for vg_ref) until the bias block exists. vg_ref therefore tracks vdd, from 0.31 V at ss to 0.38 V at ff. Mismatch has not been run.
+
+The start-up margin is small. Node g settles 21 ns inside the limit at ss_hot. In mix_start runs with altered sizes, a 25% shorter series resistor moved the settling time at tt by 0.46 us, and a 15% higher follower threshold left the aid on at ff_cold until 1.9 us. The servo's fast mode crosses between 0.78 and 1.31 MHz with only 18 to 34 degrees of phase margin (g_loop with the fast mode held on, lowest at ss_cold), so node g rings once before it settles. The aid stops at a fixed mirror current, while the final current spreads from 4.9 to 8.7 uA over the corners, which leaves the fast mode a gap of 40 to 70 mV on ya. The timer capacitor discharges only through the junctions, so a short supply dip does not re-arm the fast mode. Mismatch has not been run on the start-up.
