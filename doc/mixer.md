@@ -80,4 +80,4 @@ The mixer draws 185 uA at tt against a 160 uA budget, of which about 25 uA feed 
 
 Every bench uses a bias fixture (10 uA into one N unit and a divider from vdd for vg_ref) until the bias block exists. vg_ref therefore tracks vdd, from 0.31 V at ss to 0.38 V at ff. Mismatch has not been run.
 
-The start-up margin is small. Node g settles 21 ns inside the limit at ss_hot. In mix_start runs with altered sizes, a 25% shorter series resistor moved the settling time at tt by 0.46 us, and a 15% higher follower threshold left the aid on at ff_cold until 1.9 us. The servo's fast mode crosses between 0.78 and 1.31 MHz with only 18 to 34 degrees of phase margin (g_loop with the fast mode held on, lowest at ss_cold), so node g rings once before it settles. The aid stops at a fixed mirror current, while the final current spreads from 4.9 to 8.7 uA over the corners, which leaves the fast mode a gap of 40 to 70 mV on ya. The timer capacitor discharges only through the junctions, so a short supply dip does not re-arm the fast mode. Mismatch has not been run on the start-up.
+The start-up margin is small. Node g settles 21 ns inside the limit at ss_hot. In mix_start runs with altered sizes, a 25% shorter series resistor moved the settling time at tt by 0.46 us, and a 15% higher follower threshold left the aid on at ff_cold until 1.9 us. The servo's fast mode crosses between 0.78 and 1.31 MHz with only 18 to 34 degrees of phase margin (g_loop with the fast mode held on, lowest at ss_cold), so node g rings once before it settles. The aid stops at a fixed mirror current, while the final current spreads from 4.9 to 8.7 uA over the corners, which leaves the fast mode a gap of 40 to 70 mV on ya. The timer capacitor discharges only through the junctions, so a short supply dip does not re-arm the fast mode. With five mismatch samples, mix_start gave 863 to 945 ns at tt but 1012 to 1573 ns at ss_hot (schematic), so the start-up row is not met under mismatch. Part of the cause is the servo's own offset, since rf_noise at tt gives g_error_mv of 9 to 44 mV over five mismatch samples, the same with and without the aid.
