@@ -168,9 +168,12 @@ def main():
     if arguments.noise_figure_db is not None:
         zeros = [error for bit, error in zip(PATTERN, errors) if bit == 0]
         print(f"zero_errors = {sum(zeros)}")
+        # The last '0' bit, from the hold point on. Before the pattern the IF
+        # amplifier is still recovering from the LO start, which is no noise.
         outputs = read_wrdata(chain / "outputs.txt", columns=4)
         differential = outputs[:, 1] - outputs[:, 3]
-        quiet = window_rms(outputs[:, 0], differential, (START_NS - 300) * 1e-9, START_NS * 1e-9)
+        last = START_NS + (len(PATTERN) - 1) * BIT_NS
+        quiet = window_rms(outputs[:, 0], differential, (last + HOLD_NS) * 1e-9, (last + BIT_NS) * 1e-9)
         print(f"if_noise_mv_rms = {quiet * 1e3:.2f}")
     print(f"chain_s = {time.time() - began - search_s:.0f}")
     print(f"run_s = {time.time() - began:.0f}")
