@@ -131,6 +131,9 @@ module lo_cal #(
             cal_done       <= 1'b0;
             cal_fail       <= 1'b0;
         end else begin
+            if (timer != '0)
+                timer <= timer - 11'd1;
+
             case (state)
                 IDLE, DONE:
                     if (start) begin
@@ -149,16 +152,14 @@ module lo_cal #(
                         state  <= COUNTING;
                         timer  <= 11'(WINDOW - 1);
                         enable <= 1'b1;
-                    end else
-                        timer <= timer - 11'd1;
+                    end
 
                 COUNTING:
                     if (timer == '0) begin
                         state  <= DRAINING;
                         timer  <= 11'(DRAIN - 1);
                         enable <= 1'b0;
-                    end else
-                        timer <= timer - 11'd1;
+                    end
 
                 // The counter has been idle for DRAIN cycles, so its bus is
                 // quasi-static when it is sampled here.
@@ -166,8 +167,7 @@ module lo_cal #(
                     if (timer == '0) begin
                         state     <= DECIDING;
                         count_mhz <= counter;
-                    end else
-                        timer <= timer - 11'd1;
+                    end
 
                 DECIDING:
                     if (step < 4'd9) begin
