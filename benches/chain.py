@@ -23,12 +23,13 @@ from scripts.waveform import noise_sigma, window_rms  # noqa: E402
 # ==============================================================================
 
 PATTERN   = [0, 1, 0, 1, 1, 0]
+NOISY     = [0, 1, 0, 0]
 BIT_NS    = 500.0
 START_NS  = 600.0
 EDGE_NS   = 10.0
 HOLD_NS   = 200.0
 SOURCE_R  = 50.0
-NOISE_TS  = 50e-12
+NOISE_TS  = 100e-12
 BOLTZMANN = 1.380649e-23
 MAX_CODES = 12
 
@@ -54,11 +55,11 @@ def source_peak(prf_dbm):
     return math.sqrt(8 * SOURCE_R * power)
 
 
-def envelope_pwl():
+def envelope_pwl(pattern):
     """OOK envelope of the pattern with real edges, as PWL points (ns, 0 or 1)."""
     points = [(0.0, 0)]
     level = 0
-    for index, bit in enumerate(PATTERN):
+    for index, bit in enumerate(pattern):
         edge = START_NS + index * BIT_NS
         if bit != level:
             points += [(edge, level), (edge + EDGE_NS, bit)]
@@ -130,15 +131,16 @@ def main():
     print(f"search_codes = {len(table)}")
     print(f"search_s = {search_s:.0f}")
 
-    # whole receiver
+    # whole receiver; the noisy run needs only its '0' bits, so it sends a shorter pattern
+    pattern = PATTERN if arguments.noise_figure_db is None else NOISY
     chain = folder / "chain"
     chain.mkdir(exist_ok=True)
     (chain / "code.spice").write_text(code_drivers(code) + "\n")
-    stop_ns = START_NS + len(PATTERN) * BIT_NS + 20.0
+    stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
     values = common_values(chain)
     values.update({
         "VS_PEAK":  f"{source_peak(prf_dbm):.6g}",
-        "ENVELOPE": envelope_pwl(),
+        "ENVELOPE": envelope_pwl(pattern),
         "START":    f"{START_NS:.0f}n",
         "STOP":     f"{stop_ns:.0f}n",
         "NOISE":    noise_source(arguments.noise_figure_db),
@@ -156,8 +158,8 @@ def main():
     data = read_wrdata(chain / "data.txt")
     times, volts = data[:, 0], data[:, 1]
     threshold = figures["vdd_v"] / 2
-    errors = bit_errors(times, volts, PATTERN, START_NS * 1e-9, BIT_NS * 1e-9, threshold, HOLD_NS * 1e-9)
-    rising, falling = edge_delays(times, volts, PATTERN, START_NS * 1e-9, BIT_NS * 1e-9, threshold)
+    errors = bit_errors(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold, HOLD_NS * 1e-9)
+    rising, falling = edge_delays(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold)
     # first bit is the mask's most significant
     print(f"bit_error_mask = {int(''.join(str(error) for error in errors), 2)}")
     print(f"bit_errors = {sum(errors)}")
@@ -166,13 +168,13 @@ def main():
     if worst and len(worst) == len(rising) + len(falling):
         print(f"data_delay_ns = {max(worst) * 1e9:.1f}")
     if arguments.noise_figure_db is not None:
-        zeros = [error for bit, error in zip(PATTERN, errors) if bit == 0]
+        zeros = [error for bit, error in zip(pattern, errors) if bit == 0]
         print(f"zero_errors = {sum(zeros)}")
         # The last '0' bit, from the hold point on. Before the pattern the IF
         # amplifier is still recovering from the LO start, which is no noise.
         outputs = read_wrdata(chain / "outputs.txt", columns=4)
         differential = outputs[:, 1] - outputs[:, 3]
-        last = START_NS + (len(PATTERN) - 1) * BIT_NS
+        last = START_NS + (len(pattern) - 1) * BIT_NS
         quiet = window_rms(outputs[:, 0], differential, (last + HOLD_NS) * 1e-9, (last + BIT_NS) * 1e-9)
         print(f"if_noise_mv_rms = {quiet * 1e3:.2f}")
     print(f"chain_s = {time.time() - began - search_s:.0f}")

@@ -33,7 +33,62 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-RESULTS
+The table below is `build/signoff/limenrx/spec/table.md` of a whole `signoff run signoff/limenrx.toml` in a clean clone on 8 cores, with the bench that made each figure added. Every analog figure comes from the schematic netlists, with junction areas and estimated wire loads, and none yet from an extracted layout. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured yet stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Bench | Status |
+|---|---|---|---|---|---|---|
+| chain_decode_typ | at most 0 | 0 | bits | tt prf_dbm=-50 | chain | met on the schematic |
+| chain_decode | at most 0 | 0 | bits | tt prf_dbm=-50 | chain | met on the schematic |
+| supply_current | at most 2 | 1.3778 | mA | tt prf_dbm=-50 | chain | met on the schematic |
+| lo_window | at most 10 | 3.806 | MHz | ff_hot | lo_sweep | met on the schematic |
+| lo_step | at most 20 | 16.3 | MHz | ff_cold | lo_sweep | met on the schematic |
+| prescaler_divide | at least 15.9, at most 16.1 | 16 |  | tt fin_ghz=2.2 | prescaler | met on the schematic |
+| if_gain | at least 40 | 42.716 | dB | ss_cold | ifamp_ac | met on the schematic |
+| if_offset | at most 40 | 12.73 | mV | ff_hot sample 24 | ifamp_offset | met on the schematic |
+| if_noise | at most 150 | 89.487 | uV | ss_hot | ifamp_noise | met on the schematic |
+| rf_noise_figure | at most 10 | 2.6563 | dB | ff_cold | rf_noise | met on the schematic |
+| rf_stability | at least 45 | 79.332 | deg | ss_cold | rf_stb | met on the schematic |
+| g_loop_stability | at least 45 | 60.066 | deg | ss_cold | g_loop | met on the schematic |
+| startup | at most 1000 | 959.3 | ns | ss_hot | startup | met on the schematic |
+| model_gain | at most 1 |  | dB |  | model | not measured |
+| logic_failures | at most 0 | 0 |  | tt | logic | met |
+| logic_reset | at most 0 | 0 |  | tt | logic | met |
+| flow_setup_slack | at least 0 |  | ns |  | flow | not measured |
+| flow_hold_slack | at least 0 |  | ns |  | flow | not measured |
+| flow_drc | at most 0 |  |  |  | flow | not measured |
+| sensitivity_estimate | at most -70 | -65.5 | dBm | ff_cold | sens | missed on the schematic (stretch) |
+| chain_decode_55 | at most 0 | 0 | bits | tt prf_dbm=-55 | chain | met on the schematic (stretch) |
+| noisy_zeros | at most 0 | 0 | bits | tt | chain_noisy | met on the schematic |
+| if_output_noise | at most 40 | 31.23 | mV | tt | chain_noisy | met on the schematic |
+| lo_leak | at most 20 | 4.67 | mV | ss_hot | lo_leak | met on the schematic |
+| prescaler_range_low | at least 15.9, at most 16.1 | 16 |  | tt | prescaler_range | met on the schematic |
+| prescaler_range_high | at least 15.9, at most 16.1 | 16 |  | ff_hot | prescaler_range | met on the schematic |
+| gain_nmos_on | at least 100 | 117.01 | uA | ff_cold | rf_noise | met on the schematic |
+| g_at_ref | at most 50 | 6.4064 | mV | ff_cold | rf_noise | met on the schematic |
+| g_burst | at most 50 | 24.784 | mV | ss_cold | mixer_conv | met on the schematic |
+| input_cap | at most 80 | 33.872 | fF | ss_hot | rf_input | met on the schematic |
+| input_match | at most -10 | -18.288 | dB | ss_hot | rf_input | met on the schematic |
+| detector_step | at least 2 | 2.5077 |  | ss_hot | envdet_step | met on the schematic |
+| slicer_tail | at least 0.15 | 0.26099 | V | ss_cold | slicer_op | met on the schematic |
+| if_gain_floor | at least 40 | 43.688 | dB | ss_cold | ifamp_ac | met on the schematic |
+| if_gain_ceiling | at most 47 | 46.369 | dB | ff_hot | ifamp_ac | met on the schematic |
+| search_top_2412 | at most 0 | 0 |  | tt | logic | met |
+| search_start_2418 | at most 0 | 0 |  | tt | logic | met |
+| search_top_2400 | at most 0 | 0 |  | tt | logic | met |
+
+The sensitivity is an estimate and is labelled so. It combines the gain stage's .noise figure, the front end's gain from a short transient and the IF amplifier's .noise, adds 3 dB for the image, and assumes a 12 dB detection SNR over the IF noise bandwidth. The mixer core's own noise is left out, because ngspice has no periodic noise analysis. The rows model_gain and flow_* are not measured yet, because the model's IF part and the OpenROAD flow are not built.
+
+The chain bench at each corner gave the figures below in the same run. The data delay is the largest delay of a data edge after the source edge that caused it.
+
+| Corner  | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Bench time (s) |
+|---------|---------------|------------|------------|-------------|-----------------|----------------|
+| tt      | 114           | 2413.2     | 0          | 1.378       | 92              | 1102           |
+| ss_cold | 454           | 2415.3     | 0          | 1.243       | 116             | 1010           |
+| ss_hot  | 397           | 2414.8     | 0          | 1.325       | 96              | 1045           |
+| ff_cold | 23            | 2421.7     | 0          | 1.418       | 67              | 1144           |
+| ff_hot  | 21            | 2420.3     | 0          | 1.546       | 62              | 1142           |
+
+The -55 dBm chain at tt took 1130 s and decoded with no error. The noisy chain at tt took 1815 s. A whole CI run took 55.5 minutes of wall time, above the 45 minutes that it must stay under. The noisy chain is the last bench to start, so it sets the end of the run.
 
 ## 3 Commands
 

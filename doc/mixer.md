@@ -43,27 +43,27 @@ The stack voltages at ss_cold are given below (rf_noise at ss_cold, schematic, L
 
 ## 4 Results
 
-The figures below come from the schematic with the bench bias fixture and 150 fF loads on if_p and if_n. IF and RF levels are for -50 dBm available at the 50 ohm port. The conversion gain is the differential IF amplitude at 25 MHz over the amplitude at the gain stage input.
+The figures below come from the whole `signoff run` of the receiver configuration in a clean clone (schematic), with the bias block in place and the IF amplifier and detector loading if_p and if_n. IF and RF levels are for -50 dBm available at the 50 ohm port. The conversion gain is the differential IF amplitude at 25 MHz over the amplitude at the gain stage input.
 
 | Figure (bench)                     | Limit    | tt    | ss_cold | ss_hot | ff_cold | ff_hot |
 |------------------------------------|----------|-------|---------|--------|---------|--------|
-| nf_db (rf_noise)                   | 10 max   | 2.48  | 2.33    | 2.30   | 2.68    | 2.66   |
-| gain_id_ua (rf_noise)              | 100 min  | 159.6 | 175.2   | 200.8  | 125.0   | 149.4  |
-| g_error_mv (rf_noise)              | 50 max   | 0.8   | 0.7     | 2.6    | 4.8     | 4.0    |
-| phase_margin_deg (rf_stb)          | 45 min   | 113.4 | 82.5    | 108.1  | 123.1   | 125.6  |
-| ugf_mhz (rf_stb)                   |          | 0.224 | 0.246   | 0.161  | 0.229   | 0.241  |
-| phase_margin_deg (g_loop)          | 45 min   | 78.4  | 62.8    | 77.6   | 82.1    | 83.0   |
-| ugf_mhz (g_loop)                   |          | 0.086 | 0.146   | 0.073  | 0.087   | 0.078  |
-| cin_ff (rf_input)                  | 80 max   | 32.7  | 33.7    | 33.5   | 31.8    | 31.7   |
-| rin_kohm (rf_input)                |          | 10.8  | 10.1    | 10.4   | 11.9    | 12.1   |
-| s11_db (rf_input)                  | -10 max  | -31.8 | -19.1   | -20.4  | -24.0   | -22.5  |
-| vin_mv_peak (mixer_conv)           |          | 15.9  | 15.5    | 15.7   | 16.4    | 16.5   |
-| rf_gain_db (mixer_conv)            |          | 6.9   | 7.2     | 6.8    | 6.1     | 6.0    |
-| if_mv_peak (mixer_conv)            |          | 6.1   | 6.5     | 6.7    | 4.4     | 4.6    |
-| conv_gain_db (mixer_conv)          |          | -8.3  | -7.6    | -7.5   | -11.5   | -11.1  |
-| lo_leak_mv (mixer_conv)            |          | 2.9   | 2.6     | 3.1    | 2.6     | 3.2    |
-| g_burst_mv (mixer_conv)            | 50 max   | 22.4  | 26.3    | 24.4   | 14.6    | 14.7   |
-| idd_ua (mixer_conv)                |          | 184.7 | 198.3   | 223.3  | 150.8   | 175.5  |
+| nf_db (rf_noise)                   | 10 max   | 2.49  | 2.35    | 2.33   | 2.66    | 2.66   |
+| gain_id_ua (rf_noise)              | 100 min  | 160.0 | 178.2   | 208.7  | 117.0   | 145.4  |
+| g_error_mv (rf_noise)              | 50 max   | 0.8   | 0.9     | 3.2    | 6.4     | 4.9    |
+| phase_margin_deg (rf_stb)          | 45 min   | 116.6 | 79.3    | 105.0  | 129.9   | 130.0  |
+| ugf_mhz (rf_stb)                   |          | 0.237 | 0.274   | 0.130  | 0.257   | 0.273  |
+| phase_margin_deg (g_loop)          | 45 min   | 77.7  | 60.1    | 76.8   | 81.8    | 82.3   |
+| ugf_mhz (g_loop)                   |          | 0.084 | 0.168   | 0.075  | 0.082   | 0.076  |
+| cin_ff (rf_input)                  | 80 max   | 32.7  | 33.7    | 33.9   | 31.8    | 31.7   |
+| rin_kohm (rf_input)                |          | 10.8  | 10.0    | 10.5   | 12.1    | 12.1   |
+| s11_db (rf_input)                  | -10 max  | -31.6 | -18.7   | -18.3  | -22.8   | -22.1  |
+| vin_mv_peak (mixer_conv)           |          | 15.9  | 15.5    | 15.8   | 16.5    | 16.5   |
+| rf_gain_db (mixer_conv)            |          | 7.0   | 7.2     | 6.4    | 5.9     | 6.0    |
+| if_mv_peak (mixer_conv)            |          | 6.1   | 6.6     | 6.8    | 4.0     | 4.5    |
+| conv_gain_db (mixer_conv)          |          | -8.3  | -7.4    | -7.3   | -12.3   | -11.4  |
+| lo_leak_mv (mixer_conv)            |          | 2.9   | 2.6     | 3.2    | 2.4     | 3.0    |
+| g_burst_mv (mixer_conv)            | 50 max   | 21.8  | 24.8    | 23.1   | 11.4    | 12.9   |
+| idd_ua (mixer_conv)                |          | 187.2 | 203.7   | 234.3  | 144.3   | 173.6  |
 
 The start-up figures below come from mix_start (schematic), which ramps the supply and the 10 uA bias current from 0 V in 100 ns with the bias block in place. The settling time counts from the supply reaching 90% until node g stays within 20 mV of vg_ref.
 
@@ -78,6 +78,6 @@ The IF output is 4.4 to 6.7 mV peak against the 8 to 12 mV of the gain plan. The
 
 The mixer draws 185 uA at tt against a 160 uA budget, of which about 25 uA feed the replica, the local P bias and the servo. The stack current spreads from 125 to 201 uA over the corners.
 
-Every bench uses a bias fixture (10 uA into one N unit and a divider from vdd for vg_ref) until the bias block exists. vg_ref therefore tracks vdd, from 0.31 V at ss to 0.38 V at ff. Mismatch has not been run.
+The mixer benches have no mismatch run of their own.
 
 The start-up margin is small. Node g settles 21 ns inside the limit at ss_hot. In mix_start runs with altered sizes, a 25% shorter series resistor moved the settling time at tt by 0.46 us, and a 15% higher follower threshold left the aid on at ff_cold until 1.9 us. The servo's fast mode crosses between 0.78 and 1.31 MHz with only 18 to 34 degrees of phase margin (g_loop with the fast mode held on, lowest at ss_cold), so node g rings once before it settles. The aid stops at a fixed mirror current, while the final current spreads from 4.9 to 8.7 uA over the corners, which leaves the fast mode a gap of 40 to 70 mV on ya. The timer capacitor discharges only through the junctions, so a short supply dip does not re-arm the fast mode. With five mismatch samples, mix_start gave 863 to 945 ns at tt but 1012 to 1573 ns at ss_hot (schematic), so the start-up row is not met under mismatch. Part of the cause is the servo's own offset, since rf_noise at tt gives g_error_mv of 9 to 44 mV over five mismatch samples, the same with and without the aid.
