@@ -30,16 +30,16 @@ The ports are listed below in subcircuit order.
 
 ## 3 Operating point
 
-The stack voltages at ss_cold are given below (rf_noise at ss_cold, schematic, LO static with both switches on).
+The stack voltages at ss_cold are given below (rf_noise at ss_cold in the last whole signoff run, schematic, bias block in place, LO static with both switches on).
 
-| Node                          | Voltage |
-|-------------------------------|---------|
-| vdd                           | 1.620 V |
-| gain stage output (PMOS drain)| 1.211 V |
-| PMOS gate                     | 0.455 V |
-| node g                        | 0.314 V |
-| if_p                          | 0.299 V |
-| switch source (transconductor drain) | 0.276 V |
+| Node                                 | Voltage |
+|--------------------------------------|---------|
+| vdd                                  | 1.620 V |
+| gain stage output (PMOS drain)       | 1.232 V |
+| PMOS gate                            | 0.448 V |
+| node g                               | 0.333 V |
+| if_p                                 | 0.317 V |
+| switch source (transconductor drain) | 0.294 V |
 
 ## 4 Results
 
