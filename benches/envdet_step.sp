@@ -45,7 +45,7 @@ xprobe vdd 0 env_probe env_ref data_probe pb_slc slicer
 
 .control
 set num_threads=1
-save vdd env env_ref data env_probe data_probe
+save vdd env env_ref data env_probe data_probe xslicer.tail
 tran 0.2n 3.5u
 
 let step = v(env) - v(env_ref)
@@ -53,6 +53,13 @@ meas tran quiet avg step from=0.6u to=0.95u
 meas tran carrier avg step from=2.1u to=2.45u
 let step_v = carrier - quiet
 echo "step_v = $&step_v"
+
+* Slicer tail headroom over the limiting burst, where XMB takes the whole tail
+* current through the threshold resistor and the tail node rises
+let headroom = v(vdd) - v(xslicer.tail)
+meas tran tail_burst min headroom from=1.05u to=2.5u
+let tail_burst_v = tail_burst
+echo "tail_burst_v = $&tail_burst_v"
 
 * Trip and delays start at -1, which a failed search leaves in place.
 let vmid = v(vdd)[0]/2

@@ -8,11 +8,28 @@
 * Constant-gm core
 * ------------------------------------------------------------------------------
 
-XMN1 nb_if nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ N unit, 10 uA
-XMN2 pcore nb_if src vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.6 as=2.0 pd=11.6 ps=14.0     $ four N units, K = 4
-XRS src vss vss sky130_fd_pr__res_high_po w=1 l=27                                    $ sets gm of the N unit
-XMP1 nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
-XMP2 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+* Each branch is four copies of the unit with a quarter of the resistor, so a
+* unit keeps its 10 uA and every mirror its ratio. The copies are separate
+* devices, because they must draw their mismatch apart to halve the core's
+* current spread, which every IF stage and the slicer's trip inherit.
+
+XMN1a nb_if nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ N unit, 10 uA
+XMN1b nb_if nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1c nb_if nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1d nb_if nb_if vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2a pcore nb_if src vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.6 as=2.0 pd=11.6 ps=14.0     $ four N units, K = 4
+XMN2b pcore nb_if src vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.6 as=2.0 pd=11.6 ps=14.0
+XMN2c pcore nb_if src vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.6 as=2.0 pd=11.6 ps=14.0
+XMN2d pcore nb_if src vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.6 as=2.0 pd=11.6 ps=14.0
+XRS src vss vss sky130_fd_pr__res_high_po w=1 l=27 m=4                                   $ sets gm, a quarter of the unit value
+XMP1a nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+XMP1b nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1c nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1d nb_if pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2a pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit
+XMP2b pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2c pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2d pcore pcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Start-up

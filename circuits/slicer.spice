@@ -21,17 +21,17 @@ XRTH tail shift vss sky130_fd_pr__res_high_po w=1 l=30                          
 * Loads with hysteresis
 * ------------------------------------------------------------------------------
 
-XM3 drain_a drain_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ diode load
-XM4 drain_b drain_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XM5 drain_a drain_b vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 nf=1 ad=0.48 as=0.48 pd=3.88 ps=3.88 $ 1.1 times the diode, 20 mV
-XM6 drain_b drain_a vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 nf=1 ad=0.48 as=0.48 pd=3.88 ps=3.88
+XM3 drain_a drain_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ diode load, long for matching
+XM4 drain_b drain_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5 drain_a drain_b vss vss sky130_fd_pr__nfet_01v8 w=3.09 l=2 nf=1 ad=0.90 as=0.90 pd=6.67 ps=6.67   $ 1.03 times the diode, 20 mV
+XM6 drain_b drain_a vss vss sky130_fd_pr__nfet_01v8 w=3.09 l=2 nf=1 ad=0.90 as=0.90 pd=6.67 ps=6.67
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-XM7  mirror drain_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ copies the diode loads
-XM8  stage drain_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM7  mirror drain_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ copies the diode loads
+XM8  stage drain_a vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM9  mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vsg at ss, 0 C
 XM10 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
