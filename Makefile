@@ -11,7 +11,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_sweep prescaler prescaler_range r
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start sens logic
 
-.PHONY: all build check test signoff pending $(BENCHES)
+.PHONY: all build check test signoff pending crossings chain_mismatch $(BENCHES)
 
 all: check
 
@@ -21,6 +21,21 @@ all: check
 
 $(BENCHES):
 	$(SIM) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Long runs outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+
+CROSSINGS = x_ss_cold_hv,x_ff_hot_lv,x_tt_rc_high,x_tt_rc_low,x_ss_rc_low,x_ff_rc_high,x_sf_cold_lv,x_sf_hot_hv,x_fs_cold_lv,x_fs_hot_hv
+CROSSING_BENCHES = bias_op bias_startup rf_input rf_noise rf_stb g_loop ifamp_ac ifamp_noise \
+                   envdet_step slicer_op slicer_delay prescaler_range startup
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    -j 4 --out build/crossings
+
+chain_mismatch:
+	$(SIM) chain --corner ss_cold --samples 3 -j 3 --out build/chain_mismatch
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

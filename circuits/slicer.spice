@@ -9,8 +9,8 @@
 * ------------------------------------------------------------------------------
 
 XMT  tail pb_slc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ 1.5 P units, 15 uA
-XMA  drain_a env tail vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ weak inversion
-XMB  drain_b env_ref shift vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
+XMA  drain_a env tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=16 ad=11.6 as=12.9 pd=84.6 ps=94.5 $ deep weak inversion, low Vsg
+XMB  drain_b env_ref shift vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=16 ad=11.6 as=12.9 pd=84.6 ps=94.5
 
 * The threshold is half the tail current through this resistor. The detector
 * step is a stage-5 current times a load of the same poly, so both follow the
