@@ -11,7 +11,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_sweep prescaler prescaler_range r
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start sens logic
 
-.PHONY: all build check test signoff pending $(BENCHES)
+.PHONY: all build layout check test signoff pending $(BENCHES)
 
 all: check
 
@@ -32,10 +32,14 @@ build:
 	iverilog -g2012 -s reset_tb -o build/rtl/reset.vvp rtl/lo_cal.sv benches/reset_tb.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/lo_cal.sv; synth -top lo_cal; check -assert"
 
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/ifamp.py build/gds/ifamp.gds
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -45,4 +49,4 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: build test signoff pending
+check: build layout test signoff pending
