@@ -26,10 +26,11 @@ BAR_TOP      = -0.30   # gate bar, below the diffusion
 BAR_HEIGHT   = 0.33
 COLUMN_METAL = 0.23
 STRAP        = 0.30
-TRACK        = 0.50
+TRACK        = 0.30
 HEAD         = 2.08    # res_high_po contact head beyond poly_res
 SLOT         = (0.19, 2.00)
 MIM_VIA_PITCH = 5.0
+MIM_HEIGHT   = 400.0
 
 # Cut size and the pad drawn on each side of it
 CUTS = {
@@ -61,7 +62,8 @@ def rect(layer, x1, y1, x2, y2):
 
 
 def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    x, y, half = grid(x), grid(y), grid(size / 2)
+    top.shapes(index[layer]).insert(db.Box(x - half, y - half, x + half, y + half))
 
 
 def label(layer, x, y, text):
@@ -211,6 +213,12 @@ def resistor(x, y, width, length, horizontal_body=False):
     return pads
 
 
+def mim_shape(area, width):
+    """plate sides for an area, the width of its stage but at most MIM_HEIGHT tall"""
+    width = round(max(width, area / MIM_HEIGHT), 2)
+    return width, round(area / width / 0.005) * 0.005
+
+
 def mim(x, y, width, length):
     """cap_mim_m3_1 with its capm corner at (x, y); returns top and bottom met1 points"""
     rect("capm", x, y, x + width, y + length)
@@ -239,15 +247,14 @@ Y = {
     "vss":   ROW_HEIGHT + 3.6,
     "src_n": ROW_HEIGHT + 2.4,
     "src_p": ROW_HEIGHT + 1.4,
-    "T1":    -1.6,
-    "T2":    -2.6,
-    "T3":    -4.2,
-    "T4":    -5.2,
-    "nb_if": -6.6,
-    "vdd":   -8.0,
+    "T1":    -2.0,
+    "T2":    -4.0,
+    "T3":    -6.5,
+    "T4":    -8.5,
+    "nb_if": -11.0,
 }
 MIM_Y = Y["vss"] + 4.0
-LOAD_TOP = -10.0
+LOAD_TOP = -12.5
 
 # Sizes from circuits/ifamp.spice
 #   pair: finger width, length, fingers per unit, units per side
@@ -261,6 +268,7 @@ STAGES = [
 ]
 INPUT_CAP = 71
 BIAS_RESISTOR = (0.5, 100.0)
+Y["vdd"] = LOAD_TOP - max(sizes["load"] for sizes in STAGES) - 2 * HEAD - 2.0
 
 # ------------------------------------------------------------------------------
 # Stage
@@ -337,32 +345,31 @@ def stage(xs, sizes, in_tracks, out_tracks):
             else:
                 strap(column, unit["top"], Y["vss"], COLUMN_METAL)
 
+    # Load capacitor, out_p on the top plate
+    block = band_end + 3
+    size = sizes["cl"]
+    top_plate, bottom_plate = mim(block + 3, LOAD_TOP - 1 - size, size, size)
+    strap(top_plate[0], top_plate[1], Y[out_tracks[0]])
+    strap(bottom_plate[0], bottom_plate[1], Y[out_tracks[1]])
+
+    # Load resistors side by side, outputs at the top heads to keep them short
+    load_x = block + 3 + size + 4
+    for offset, track in ((0, out_tracks[1]), (3, out_tracks[0])):
+        bottom_head, top_head = resistor(load_x + offset, LOAD_TOP - sizes["load"] - 2 * HEAD,
+                                         1.0, sizes["load"])
+        strap(top_head[0], top_head[1], Y[track])
+        strap(bottom_head[0], bottom_head[1], Y["vdd"])
+    end = load_x + 6.5
+
     # Split-tail capacitor, src_p on the top plate
-    top_plate, bottom_plate = mim(xs + 5, MIM_Y, sizes["cs"], sizes["cs"])
+    width, height = mim_shape(sizes["cs"] ** 2, end - xs - 6)
+    top_plate, bottom_plate = mim(xs + 5, MIM_Y, width, height)
     strap(top_plate[0], top_plate[1], Y["src_p"])
     strap(bottom_plate[0], bottom_plate[1], Y["src_n"])
     for name in ("src_p", "src_n"):
         horizontal(Y[name], xs + 1.5, band_end)
 
-    # Load capacitor, out_p on the top plate
-    block = band_end + 4
-    size = sizes["cl"]
-    top_plate, bottom_plate = mim(block + 3, LOAD_TOP - 4 - size, size, size)
-    strap(top_plate[0], top_plate[1], Y[out_tracks[0]])
-    strap(bottom_plate[0], bottom_plate[1], Y[out_tracks[1]])
-
-    # Load resistors side by side, vdd at the top heads
-    load_x = block + 3 + size + 8
-    for offset, track, side in ((0, out_tracks[1], -1.2), (3, out_tracks[0], 2.2)):
-        bottom_head, top_head = resistor(load_x + offset, LOAD_TOP - sizes["load"] - 2 * HEAD,
-                                         1.0, sizes["load"])
-        strap(top_head[0], top_head[1], Y["vdd"])
-        jog = load_x + offset + side
-        path([bottom_head, (jog, bottom_head[1]), (jog, Y[track])])
-        cut("via1", jog, Y[track])
-
-    width = max(5 + sizes["cs"] + 4, load_x + 8 - xs)
-    return {"band": (band, band_end), "end": xs + width}
+    return {"band": (band, band_end), "end": max(end, xs + 6 + width)}
 
 # ------------------------------------------------------------------------------
 # Top level
@@ -372,19 +379,20 @@ def stage(xs, sizes, in_tracks, out_tracks):
 def build():
     # Input coupling, stacked
     cap_x = 5
-    if_p, in_p = mim(cap_x, MIM_Y, INPUT_CAP, INPUT_CAP)
-    if_n, in_n = mim(cap_x + 2, MIM_Y + INPUT_CAP + 8, INPUT_CAP, INPUT_CAP)
+    width, height = mim_shape(INPUT_CAP ** 2, 40)
+    if_p, in_p = mim(cap_x, MIM_Y, width, height)
+    if_n, in_n = mim(cap_x + 2, MIM_Y + height + 8, width, height)
     strap(in_p[0], in_p[1], Y["T1"])
     strap(in_n[0], in_n[1], Y["T2"])
     label("met1", *if_p, "if_p")
     label("met1", *if_n, "if_n")
 
-    # Bias resistors to vcm
-    width, length = BIAS_RESISTOR
+    # Bias resistors to vcm, under the load resistors
+    bias_width, bias_length = BIAS_RESISTOR
     ends = []
     for number, (x, track) in enumerate(((20, "T1"), (23, "T2"))):
-        y = -12 - 3 * number
-        near, far = resistor(x, y, width, length, horizontal_body=True)
+        y = Y["vdd"] - 4 - 3 * number
+        near, far = resistor(x, y, bias_width, bias_length, horizontal_body=True)
         path([near, (near[0], Y[track])])
         cut("via1", near[0], Y[track])
         ends.append(far)
@@ -392,7 +400,7 @@ def build():
     label("met1", ends[1][0], ends[0][1], "vcm")
 
     # Stages, input and output tracks alternate
-    xs = cap_x + INPUT_CAP + 8
+    xs = cap_x + 2 + width + 5
     previous = {"x": 2.0, "tracks": ("T1", "T2")}
     for sizes in STAGES:
         in_tracks = previous["tracks"]
