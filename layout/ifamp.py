@@ -382,15 +382,15 @@ def build():
     width, height = mim_shape(INPUT_CAP ** 2, 40)
     if_p, in_p = mim(cap_x, MIM_Y, width, height)
     if_n, in_n = mim(cap_x + 2, MIM_Y + height + 8, width, height)
-    strap(in_p[0], in_p[1], Y["T1"])
-    strap(in_n[0], in_n[1], Y["T2"])
+    strap(in_p[0], in_p[1], Y["T3"])
+    strap(in_n[0], in_n[1], Y["T4"])
     label("met1", *if_p, "if_p")
     label("met1", *if_n, "if_n")
 
     # Bias resistors to vcm, under the load resistors
     bias_width, bias_length = BIAS_RESISTOR
     ends = []
-    for number, (x, track) in enumerate(((20, "T1"), (23, "T2"))):
+    for number, (x, track) in enumerate(((20, "T3"), (23, "T4"))):
         y = Y["vdd"] - 4 - 3 * number
         near, far = resistor(x, y, bias_width, bias_length, horizontal_body=True)
         path([near, (near[0], Y[track])])
@@ -401,7 +401,8 @@ def build():
 
     # Stages, input and output tracks alternate
     xs = cap_x + 2 + width + 5
-    previous = {"x": 2.0, "tracks": ("T1", "T2")}
+    # Stage 1 has the most drain straps, so its outputs take the tracks nearest the row
+    previous = {"x": 2.0, "tracks": ("T3", "T4")}
     for sizes in STAGES:
         in_tracks = previous["tracks"]
         out_tracks = ("T3", "T4") if in_tracks == ("T1", "T2") else ("T1", "T2")
