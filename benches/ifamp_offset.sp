@@ -32,18 +32,20 @@ op
 let offset_mv = 1000*abs(v(out_p)-v(out_n))
 echo "offset_mv = $&offset_mv"
 
-* Lowest voltage across a tail source over the five stages
-let tail_min_v = 10
-foreach stage 1 2 3 4 5
-  let tail_p = v(xifamp.x{$stage}.src_p)
-  let tail_n = v(xifamp.x{$stage}.src_n)
-  if tail_p < tail_min_v
-    let tail_min_v = tail_p
-  end
-  if tail_n < tail_min_v
-    let tail_min_v = tail_n
-  end
-end
+* Lowest voltage across a tail source over the five stages. The nets are named
+* one by one, so they can be found in the extracted netlist too.
+let tails = unitvec(10)
+let tails[0] = v(xifamp.x1.src_p)
+let tails[1] = v(xifamp.x1.src_n)
+let tails[2] = v(xifamp.x2.src_p)
+let tails[3] = v(xifamp.x2.src_n)
+let tails[4] = v(xifamp.x3.src_p)
+let tails[5] = v(xifamp.x3.src_n)
+let tails[6] = v(xifamp.x4.src_p)
+let tails[7] = v(xifamp.x4.src_n)
+let tails[8] = v(xifamp.x5.src_p)
+let tails[9] = v(xifamp.x5.src_n)
+let tail_min_v = vecmin(tails)
 echo "tail_min_v = $&tail_min_v"
 .endc
 .end
