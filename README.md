@@ -33,7 +33,7 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-The table below is `build/signoff/limenrx/spec/table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores, with the bench that made each figure added. Every analog figure comes from the schematic netlists, with junction areas and estimated wire loads, and none yet from an extracted layout. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured yet stand in `signoff/pending`.
+The table below is `build/signoff/limenrx/spec/table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores, with the bench that made each figure added. Every analog figure comes from the schematic netlists, with junction areas and estimated wire loads, and none yet from an extracted layout. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured yet stand in `signoff/pending`. Since that run the IF amplifier has been drawn, and the receiver configuration now simulates its extracted netlist. Its figures on both netlists are in the note "IF amplifier layout".
 
 | Row | Limit | Worst | Unit | Where | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -98,6 +98,7 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 
 |-----------------|--------------------------------------------------------------------------------------------------|
 | `make chain`    | the LO search, then the whole receiver on transistors decoding 0 1011 0 from -50 dBm at the typical corner |
 | `make check`    | the unit tests, `signoff run` on every configuration in `signoff/`, and the pending list (the same as CI) |
+| `make layout`   | draws the IF amplifier into `build/gds/ifamp.gds`, which `make check` does before sign-off          |
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
 
@@ -114,6 +115,7 @@ The folders are listed below.
 | `circuits/`      | one subcircuit a block                                                 |
 | `benches/`       | ngspice decks and the command benches' scripts                         |
 | `rtl/`, `model/` | search logic and the real-number model                                 |
+| `layout/`        | the IF amplifier's layout script and the script for its picture        |
 | `scripts/`       | measurement code                                                       |
 | `tests/`         | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`       | configuration, locked limits and corners, pending list                 |
