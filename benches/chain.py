@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from scripts.bits import bit_errors, edge_delays  # noqa: E402
+from scripts.bits import bit_errors, edge_delays, recovery_time  # noqa: E402
 from scripts.search import icarus_runner, replay  # noqa: E402
 from scripts.spice_io import fill_template, parse_figures, read_wrdata, run_ngspice  # noqa: E402
 from scripts.waveform import noise_sigma, window_rms  # noqa: E402
@@ -25,7 +25,7 @@ from scripts.waveform import noise_sigma, window_rms  # noqa: E402
 PATTERN   = [0, 1, 0, 1, 1, 0]
 NOISY     = [0, 1, 0, 0]
 BIT_NS    = 500.0
-START_NS  = 600.0
+START_NS  = 1000.0
 EDGE_NS   = 10.0
 HOLD_NS   = 200.0
 SOURCE_R  = 50.0
@@ -160,6 +160,19 @@ def main():
     threshold = figures["vdd_v"] / 2
     errors = bit_errors(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold, HOLD_NS * 1e-9)
     rising, falling = edge_delays(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold)
+    # The LO's start steps the mixer output and the IF amplifier limits while
+    # its high-pass poles settle. The pattern starts well after that, and the
+    # first bit's margin is how long before its hold window data went low.
+    first_one = START_NS + pattern.index(1) * BIT_NS
+    try:
+        recovered = recovery_time(times, volts, threshold, first_one * 1e-9)
+    except ValueError:
+        # still high at the first '1', so the record bounds it from below
+        print("data did not recover before the first '1'; recovery_ns is a lower bound")
+        recovered = first_one * 1e-9
+    print(f"recovery_ns = {recovered * 1e9:.1f}")
+    print(f"first_bit_margin_ns = {START_NS + HOLD_NS - recovered * 1e9:.1f}")
+
     # first bit is the mask's most significant
     print(f"bit_error_mask = {int(''.join(str(error) for error in errors), 2)}")
     print(f"bit_errors = {sum(errors)}")

@@ -51,3 +51,19 @@ def edge_delays(times, values, pattern, start, bit_time, threshold):
         delay = float(later[0] - edge) if len(later) else None
         (rising if pattern[index] else falling).append(delay)
     return rising, falling
+
+
+def recovery_time(times, values, threshold, until):
+    """Time after which data stays low up to until, from the start of the
+    record: the last falling crossing before until, or the record's start if
+    data never rose. Raises if data is high at until, since it never
+    recovered."""
+    if len(times) < 2 or times[0] > until or times[-1] < until:
+        raise ValueError("waveform does not cover the recovery window")
+    if np.interp(until, times, values) > threshold:
+        raise ValueError("data is still high when the pattern starts")
+    inside = times <= until
+    high, crossings = level_runs(times[inside], values[inside], threshold)
+    if len(crossings) == 0:
+        return float(times[0])
+    return float(crossings[-1])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from scripts.bits import bit_errors, edge_delays
+from scripts.bits import bit_errors, edge_delays, recovery_time
 
 PATTERN = [0, 1, 0, 1, 1, 0]
 BIT = 500e-9
@@ -74,3 +74,51 @@ def test_hold_window_outside_bit_fails():
     times, values = data_wave(50e-9, 50e-9)
     with pytest.raises(ValueError):
         bit_errors(times, values, PATTERN, START, BIT, 0.9, 600e-9)
+
+
+# ------------------------------------------------------------------------------
+# Recovery from the LO start
+# ------------------------------------------------------------------------------
+
+def start_wave(high_until, second_high=None, until=1e-6):
+    """Data high from 50 ns until high_until, with 1 ns edges, and optionally
+    a second pulse between the two times of second_high."""
+    times = np.arange(0, until + 200e-9, 0.5e-9)
+    values = 1.8 * (np.clip((times - 50e-9) / 1e-9, 0, 1) - np.clip((times - high_until) / 1e-9, 0, 1))
+    if second_high is not None:
+        rise, fall = second_high
+        values = values + 1.8 * (np.clip((times - rise) / 1e-9, 0, 1) - np.clip((times - fall) / 1e-9, 0, 1))
+    return times, values
+
+
+def test_recovery_is_the_last_fall():
+    times, values = start_wave(400e-9)
+    assert recovery_time(times, values, 0.9, 1e-6) == pytest.approx(400.5e-9, abs=0.5e-9)
+
+
+def test_recovery_takes_the_later_of_two_pulses():
+    times, values = start_wave(300e-9, (600e-9, 780e-9))
+    assert recovery_time(times, values, 0.9, 1e-6) == pytest.approx(780.5e-9, abs=0.5e-9)
+
+
+def test_recovery_ignores_a_rise_after_the_start():
+    # a fall at 300 ns, then the first '1' of the pattern rising at 1.05 us
+    times, values = start_wave(300e-9, (1.05e-6, 1.1e-6), until=1e-6)
+    assert recovery_time(times, values, 0.9, 1e-6) == pytest.approx(300.5e-9, abs=0.5e-9)
+
+
+def test_quiet_start_recovers_at_once():
+    times = np.arange(0, 1.2e-6, 0.5e-9)
+    assert recovery_time(times, np.zeros_like(times), 0.9, 1e-6) == 0.0
+
+
+def test_data_still_high_at_the_start_fails():
+    times, values = start_wave(1.1e-6)
+    with pytest.raises(ValueError):
+        recovery_time(times, values, 0.9, 1e-6)
+
+
+def test_short_record_fails_recovery():
+    times, values = start_wave(400e-9, until=0.5e-6)
+    with pytest.raises(ValueError):
+        recovery_time(times, values, 0.9, 1e-6)
