@@ -183,8 +183,8 @@ def tap_strip(x1, x2, y):
     rect("li", x1 + 0.06, center - 0.085, x2 - 0.06, center + 0.085)
 
 
-def resistor(x, y, width, length, horizontal_body=False):
-    """res_high_po from (x, y) along +y (or +x); returns both head pads"""
+def resistor(x, y, width, length, horizontal_body=False, metal=(True, True)):
+    """res_high_po from (x, y) along +y (or +x); returns both head pads, met1 on those in metal"""
     def put(layer, u1, v1, u2, v2):
         if horizontal_body:
             rect(layer, x + v1, y + u1, x + v2, y + u2)
@@ -202,12 +202,13 @@ def resistor(x, y, width, length, horizontal_body=False):
     center = width / 2
     pads = []
     # Each slot ends at the poly_res edge, 0.08 from the far end of its head
-    for start in (0.08, HEAD + length):
+    for start, with_metal in zip((0.08, HEAD + length), metal):
         put("licon", center - SLOT[0] / 2, start, center + SLOT[0] / 2, start + SLOT[1])
         put("li", center - 0.175, start - 0.08, center + 0.175, start + SLOT[1] + 0.08)
-        put("met1", center - 0.16, start + 0.12, center + 0.16, start + SLOT[1] - 0.12)
-        for v in (0.42, 1.0, 1.58):
-            put("mcon", center - 0.085, start + v - 0.085, center + 0.085, start + v + 0.085)
+        if with_metal:
+            put("met1", center - 0.16, start + 0.12, center + 0.16, start + SLOT[1] - 0.12)
+            for v in (0.42, 1.0, 1.58):
+                put("mcon", center - 0.085, start + v - 0.085, center + 0.085, start + v + 0.085)
         middle = start + 1.0
         pads.append((x + middle, y + center) if horizontal_body else (x + center, y + middle))
     return pads
@@ -237,6 +238,33 @@ def mim(x, y, width, length):
     via_stack(x - 3, y + 1, "met1", "met4")
     via_stack(x + 1, y - 1.5, "met1", "met3")
     return (x - 3, y + 1), (x + 1, y - 1.5)
+
+
+
+LOAD_PITCH = 3.0
+
+
+def load_group(x, top, length, tracks):
+    """both loads of a stage as series halves, A B B A, vdd and outputs at the top heads"""
+    half = length / 2
+    bottom = top - half - 2 * HEAD
+    heads = []
+    for position, side in enumerate("ABBA"):
+        metal = (side == "A", True)
+        heads.append(resistor(x + position * LOAD_PITCH, bottom, 1.0, half, metal=metal))
+
+    # A halves meet in met1 across the B heads, which carry li only
+    (a_first, a_second), (b_first, b_second) = (heads[0][0], heads[3][0]), (heads[1][0], heads[2][0])
+    path([a_first, a_second])
+    rect("li", b_first[0], b_first[1] - 1.0, b_second[0], b_first[1] + 1.0)
+
+    # Outer halves to vdd, inner halves to the outputs
+    path([heads[0][1], heads[1][1]])
+    path([heads[0][1], (x - 1.5, heads[0][1][1]), (x - 1.5, Y["vdd"])])
+    cut("via1", x - 1.5, Y["vdd"])
+    strap(heads[3][1][0], heads[3][1][1], Y[tracks[1]])
+    strap(heads[2][1][0], heads[2][1][1], Y[tracks[0]])
+    return x + 3 * LOAD_PITCH + 1.0
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -268,7 +296,7 @@ STAGES = [
 ]
 INPUT_CAP = 71
 BIAS_RESISTOR = (0.5, 100.0)
-Y["vdd"] = LOAD_TOP - max(sizes["load"] for sizes in STAGES) - 2 * HEAD - 2.0
+Y["vdd"] = LOAD_TOP - max(sizes["load"] for sizes in STAGES) / 2 - 2 * HEAD - 2.0
 
 # ------------------------------------------------------------------------------
 # Stage
@@ -352,14 +380,9 @@ def stage(xs, sizes, in_tracks, out_tracks):
     strap(top_plate[0], top_plate[1], Y[out_tracks[0]])
     strap(bottom_plate[0], bottom_plate[1], Y[out_tracks[1]])
 
-    # Load resistors side by side, outputs at the top heads to keep them short
+    # Load resistors, common centroid
     load_x = block + 3 + size + 4
-    for offset, track in ((0, out_tracks[1]), (3, out_tracks[0])):
-        bottom_head, top_head = resistor(load_x + offset, LOAD_TOP - sizes["load"] - 2 * HEAD,
-                                         1.0, sizes["load"])
-        strap(top_head[0], top_head[1], Y[track])
-        strap(bottom_head[0], bottom_head[1], Y["vdd"])
-    end = load_x + 6.5
+    end = load_group(load_x, LOAD_TOP, sizes["load"], out_tracks) + 2.5
 
     # Split-tail capacitor, src_p on the top plate
     width, height = mim_shape(sizes["cs"] ** 2, end - xs - 6)
