@@ -28,6 +28,7 @@ COLUMN_METAL = 0.23
 STRAP        = 0.30
 TRACK        = 0.30
 HEAD         = 2.08    # res_high_po contact head beyond poly_res
+LOAD_PITCH   = 3.0
 SLOT         = (0.19, 2.00)
 MIM_VIA_PITCH = 5.0
 MIM_HEIGHT   = 400.0
@@ -240,25 +241,20 @@ def mim(x, y, width, length):
     return (x - 3, y + 1), (x + 1, y - 1.5)
 
 
-
-LOAD_PITCH = 3.0
-
-
 def load_group(x, top, length, tracks):
-    """both loads of a stage as series halves, A B B A, vdd and outputs at the top heads"""
-    half = length / 2
-    bottom = top - half - 2 * HEAD
+    """both loads of a stage as series halves in A B B A, vdd and outputs at the top heads"""
+    bottom = top - length / 2 - 2 * HEAD
     heads = []
     for position, side in enumerate("ABBA"):
-        metal = (side == "A", True)
-        heads.append(resistor(x + position * LOAD_PITCH, bottom, 1.0, half, metal=metal))
+        heads.append(resistor(x + position * LOAD_PITCH, bottom, 1.0, length / 2,
+                              metal=(side == "A", True)))
 
-    # A halves meet in met1 across the B heads, which carry li only
-    (a_first, a_second), (b_first, b_second) = (heads[0][0], heads[3][0]), (heads[1][0], heads[2][0])
-    path([a_first, a_second])
-    rect("li", b_first[0], b_first[1] - 1.0, b_second[0], b_first[1] + 1.0)
+    # The inner bottom heads carry li only, so the outer halves' met1 link can cross them.
+    path([heads[0][0], heads[3][0]])
+    (x1, y), (x2, _) = heads[1][0], heads[2][0]
+    rect("li", x1, y - 1.0, x2, y + 1.0)
 
-    # Outer halves to vdd, inner halves to the outputs
+    # Left halves to vdd, right halves to the outputs
     path([heads[0][1], heads[1][1]])
     path([heads[0][1], (x - 1.5, heads[0][1][1]), (x - 1.5, Y["vdd"])])
     cut("via1", x - 1.5, Y["vdd"])
