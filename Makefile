@@ -35,7 +35,7 @@ crossings:
 	    -j 4 --out build/crossings
 
 chain_mismatch:
-	$(SIM) chain --corner ss_cold --samples 3 -j 3 --out build/chain_mismatch
+	signoff sim benches/mismatch.toml chain --corner ss_cold -j 4 --out build/chain_mismatch
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off
