@@ -20,10 +20,10 @@ Xifa vdd 0 if_p if_n vcm outp outn nb_if ifamp
 Xdet vdd 0 outp outn env envr nb_det vb_det envdet
 
 * mixer wired as its top, opened at the servo output
-Xamp   vdd 0 rf_in in in out g pbias mixer_amp
+Xamp   vdd 0 rf_in in in out g pbias fast mixer_amp
 Xcore  vdd 0 out g lo_p lo_n if_p if_n tg mixer_core
 Xlocal vdd 0 nb_mix pb tg mixer_bias
-Xservo vdd 0 g vg_ref pb tap mixer_servo
+Xservo vdd 0 g vg_ref pb tap timer prime fast mixer_servo
 
 * Tian probe
 Vi     tap pbias dc 0 ac 0

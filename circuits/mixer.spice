@@ -10,7 +10,7 @@
 * RF gain stage above node g
 * ------------------------------------------------------------------------------
 * tap is the gate end of the feedback resistor and is wired to in by the top.
-.subckt mixer_amp vdd vss rf_in in tap out g pbias
+.subckt mixer_amp vdd vss rf_in in tap out g pbias fast
 XCdc   rf_in in   sky130_fd_pr__cap_mim_m3_1 w=25 l=25                  $ 1.25 pF DC block
 * gain NMOS body on g, in its own deep n-well
 XMn    out in g g sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2
@@ -20,6 +20,14 @@ XMp    out gp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4
 XCp    in gp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12                      $ 0.29 pF RF to PMOS
 XRb    pbias gp vss sky130_fd_pr__res_high_po w=0.35 l=22               $ 23 k, isolates RF
 XRf    out tap vss sky130_fd_pr__res_high_po w=0.35 l=147               $ 150 k self-bias
+
+* power-up bypass of the self-bias resistor
+* The gate charges through 150 k and the 1.25 pF DC block, which takes about
+* 0.5 us at ss_hot and lags every servo correction. XMi ties the gate to the
+* output during the power-up phase only. No DC current flows in XRf, so the
+* operating point is the same with XMi on or off.
+XMi    out fast tap vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ about 1 fF on in and out when off
 XCg    g vss  sky130_fd_pr__cap_mim_m3_1 w=100 l=100                    $ 20 pF, g at AC ground
 
 * RF load
@@ -85,13 +93,14 @@ cw_tr  tr vss 2f
 * ------------------------------------------------------------------------------
 * The servo crosses near 100 kHz, well below the self-bias loop. Both loops
 * act on node g, and they ring when their crossovers come together.
-.subckt mixer_servo vdd vss g vg_ref pb pbias
+.subckt mixer_servo vdd vss g vg_ref pb pbias timer prime fast
 * degenerated PMOS pair
 XMta   sa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 2.5 uA tail
 XMtb   sb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 2.5 uA tail
-XRs    sa sb vss sky130_fd_pr__res_high_po w=0.35 l=1000                $ 1 M, gm near 2 uS
+XRs1   sa sm vss sky130_fd_pr__res_high_po w=0.35 l=200                 $ 200 k, shorted in power-up
+XRs2   sm sb vss sky130_fd_pr__res_high_po w=0.35 l=800                 $ 800 k, shorted until the timer ends
 XMa    ya g sa vdd sky130_fd_pr__pfet_01v8 w=8 l=1
 +      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ weak inversion, low offset
 XMbb   yb vg_ref sb vdd sky130_fd_pr__pfet_01v8 w=8 l=1
@@ -101,13 +110,9 @@ XMla   ya yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XMlb   yb yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror load
 
-* dominant pole
-* XRz is shorted by XMz once the timer has run out, so at the operating
-* point the capacitor sits on ya as before.
+* dominant pole and zero
 XCz    yhold vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                 $ 20 pF
-XRz    ya yhold vss sky130_fd_pr__res_high_po w=0.35 l=8                $ 7.5 k, fast mode zero
-XMz    ya timer yhold vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
-+      ad=2.9 as=2.9 pd=23.5 ps=23.5                                    $ zero far above the crossover
+XRz    ya yhold vss sky130_fd_pr__res_high_po w=0.35 l=8                $ 7.5 k, zero near 1 MHz
 
 * current into the PMOS gate mirror
 XMs    pbias ya vss vss sky130_fd_pr__nfet_01v8 w=3 l=1
@@ -116,32 +121,68 @@ XMd    pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ gain PMOS over 24
 
 * start-up charge of the hold capacitor
-* XMk charges yhold from the supply until XMs carries about 3.75 uA, 75% of
-* its least final current (ff_cold). A higher threshold leaves the aid on at
-* ff_cold.
-XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1
-+      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ 1.9 uA reference
-XMv    start ya vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
+* XMk charges yhold from the supply until XMv, a half copy of XMs on the
+* capacitor side, carries the reference. The reference sits just below the
+* least final current (ff_cold), so the aid can never hold node g above
+* vg_ref at the operating point. XMl adds about 1 uA once start has fallen,
+* which keeps the aid off while the servo pulls yhold back after an overshoot.
+XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1
++      ad=1.04 as=1.04 pd=7.78 ps=7.78                                  $ 2.2 uA reference
+XMv    start yhold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
 +      ad=0.44 as=0.44 pd=3.58 ps=3.58                                  $ half copy of XMs
 XMk    vdd start yhold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ follower, off once start falls
+XMin   start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMip   start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMl    start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12
++      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ hysteresis
 
-* fast mode after power-up
-* Until the timer passes about 0.4 V, XMx bypasses the 1 M degeneration and
-* XRz adds a zero, so the servo crosses near 1 MHz and node g settles within
-* a microsecond. The timer runs out after a few microseconds and stays at vdd.
+* power-up phase
+* Until prime passes the buffer threshold, fast is low. XMy then shorts XRs1
+* and XMi shorts the self-bias resistor, so the servo has about 30 times its
+* final gain against a plant whose own gain is six times lower. The buffer
+* ends both together within a few nanoseconds, because the servo with its
+* full gain and the self-bias resistor back in place has under 20 degrees
+* of phase margin.
+XMwp   prime pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ about 0.6 uA
+XCwp   prime vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                   $ 0.8 pF, phase ends at 1.3 to 1.6 us
+XMf1   prime_b prime vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf2   prime_b prime vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf3   fast prime_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf4   fast prime_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMy    sa fast sm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* settling phase
+* The IF amplifier's input couplings charge from vcm for a few microseconds
+* after power-up and pull on node g. XMx shorts XRs2 until the timer nears
+* half the supply, which keeps the servo five times faster than its final
+* loop over that time. The timer discharges only through the junctions, so
+* a short supply dip does not re-arm either phase.
 XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ about 0.3 uA
-XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40                   $ 3.2 pF
-XMx    sa timer sb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ few k while on
+XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                   $ 2 pF, settling phase ends at 6 to 9 us
+XMx    sm timer sb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 cw_ya  ya vss 2f
 cw_yh  yhold vss 2f
 cw_pbs pbias vss 3f
 cw_sa  sa vss 2f
 cw_sb  sb vss 2f
+cw_sm  sm vss 2f
 cw_st  start vss 2f
+cw_stb start_b vss 1f
+cw_pr  prime vss 2f
+cw_prb prime_b vss 1f
+cw_fs  fast vss 2f
 cw_tm  timer vss 2f
 .ends mixer_servo
 
@@ -149,8 +190,8 @@ cw_tm  timer vss 2f
 * Top
 * ------------------------------------------------------------------------------
 .subckt mixer vdd vss rf_in lo_p lo_n if_p if_n nb_mix vg_ref
-Xamp   vdd vss rf_in in in out g pbias mixer_amp
+Xamp   vdd vss rf_in in in out g pbias fast mixer_amp
 Xcore  vdd vss out g lo_p lo_n if_p if_n tg mixer_core
 Xbias  vdd vss nb_mix pb tg mixer_bias
-Xservo vdd vss g vg_ref pb pbias mixer_servo
+Xservo vdd vss g vg_ref pb pbias timer prime fast mixer_servo
 .ends mixer
