@@ -124,8 +124,9 @@ XMd    pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * XMk charges yhold from the supply until XMv, a half copy of XMs on the
 * capacitor side, carries the reference. The reference sits just below the
 * least final current (ff_cold), so the aid can never hold node g above
-* vg_ref at the operating point. XMl adds about 1 uA once start has fallen,
-* which keeps the aid off while the servo pulls yhold back after an overshoot.
+* vg_ref at the operating point. Once start has fallen, XMh adds a third to
+* XMv, which keeps the aid off while the servo pulls yhold back after an
+* overshoot. XMh follows yhold, so it cannot hold start low at power-up.
 XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1
 +      ad=1.04 as=1.04 pd=7.78 ps=7.78                                  $ 2.2 uA reference
 XMv    start yhold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
@@ -136,19 +137,20 @@ XMin   start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMip   start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMl    start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12
-+      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ hysteresis
+XMl    start start_b hy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMh    hy yhold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
++      ad=0.15 as=0.15 pd=1.58 ps=1.58                                  $ a third of XMv, hysteresis
 
 * power-up phase
 * Until prime passes the buffer threshold, fast is low. XMy then shorts XRs1
-* and XMi shorts the self-bias resistor, so the servo has about 30 times its
-* final gain against a plant whose own gain is six times lower. The buffer
-* ends both together within a few nanoseconds, because the servo with its
-* full gain and the self-bias resistor back in place has under 20 degrees
-* of phase margin.
+* and XMi shorts the self-bias resistor, so the undegenerated pair drives a
+* plant without the slow pole of the gain stage gate. The buffer ends both
+* together within a few nanoseconds, because the servo at full gain with
+* the self-bias resistor back in place has only 17 to 34 degrees of margin.
 XMwp   prime pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ about 0.6 uA
-XCwp   prime vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                   $ 0.8 pF, phase ends at 1.3 to 1.6 us
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ about 0.5 uA
+XCwp   prime vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                   $ 0.8 pF, phase ends at 1.2 to 1.6 us
 XMf1   prime_b prime vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMf2   prime_b prime vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -158,19 +160,19 @@ XMf3   fast prime_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMf4   fast prime_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMy    sa fast sm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ few k while on
 
 * settling phase
 * The IF amplifier's input couplings charge from vcm for a few microseconds
 * after power-up and pull on node g. XMx shorts XRs2 until the timer nears
-* half the supply, which keeps the servo five times faster than its final
-* loop over that time. The timer discharges only through the junctions, so
-* a short supply dip does not re-arm either phase.
+* half the supply, which keeps the servo two to six times faster than its
+* final loop over that time. The timer capacitors discharge only through the
+* junctions, so a short supply dip does not re-arm either phase.
 XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ about 0.3 uA
 XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                   $ 2 pF, settling phase ends at 6 to 9 us
 XMx    sm timer sb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ few k while on
 
 cw_ya  ya vss 2f
 cw_yh  yhold vss 2f
@@ -180,6 +182,7 @@ cw_sb  sb vss 2f
 cw_sm  sm vss 2f
 cw_st  start vss 2f
 cw_stb start_b vss 1f
+cw_hy  hy vss 1f
 cw_pr  prime vss 2f
 cw_prb prime_b vss 1f
 cw_fs  fast vss 2f
