@@ -22,7 +22,9 @@ Xdet vdd 0 outp outn env envr nb_det vb_det envdet
 .control
 set num_threads=1
 save if_p if_n xmix.in xmix.out xmix.g vg_ref i(Vmix)
-tran 4p 1300n 100n 4p
+* A 12 ps step moves every figure by under 1 % against 4 ps (ss_hot) and
+* takes half the time.
+tran 12p 1300n 100n 12p
 
 let flo = 2.415e9
 let frf = 2.44e9

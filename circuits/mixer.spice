@@ -122,13 +122,14 @@ XMd    pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * start-up charge of the hold capacitor
 * XMk charges yhold from the supply until XMv, a half copy of XMs on the
-* capacitor side, carries the reference. The reference sits just below the
-* least final current (ff_cold), so the aid can never hold node g above
-* vg_ref at the operating point. Once start has fallen, XMh adds a third to
+* capacitor side, carries the reference. The reference sits 12 to 22 % below
+* the least final current of XMv (ff_cold). At 2.2 uA the follower stayed
+* weakly on at the ff_cold operating point and cut the servo's gain at low
+* frequencies about thirty times. Once start has fallen, XMh adds a third to
 * XMv, which keeps the aid off while the servo pulls yhold back after an
 * overshoot. XMh follows yhold, so it cannot hold start low at power-up.
-XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1
-+      ad=1.04 as=1.04 pd=7.78 ps=7.78                                  $ 2.2 uA reference
+XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=1
++      ad=0.81 as=0.81 pd=6.18 ps=6.18                                  $ 1.75 uA reference
 XMv    start yhold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
 +      ad=0.44 as=0.44 pd=3.58 ps=3.58                                  $ half copy of XMs
 XMk    vdd start yhold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
