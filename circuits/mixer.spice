@@ -166,7 +166,7 @@ XMy    sa fast sm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
 * settling phase
 * The IF amplifier's input couplings charge from vcm for a few microseconds
 * after power-up and pull on node g. XMx shorts XRs2 until the timer nears
-* half the supply, which keeps the servo two to six times faster than its
+* half the supply, which keeps the servo two to four times faster than its
 * final loop over that time. The timer capacitors discharge only through the
 * junctions, so a short supply dip does not re-arm either phase.
 XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
