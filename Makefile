@@ -9,7 +9,8 @@ SIM      = signoff sim $(CONFIG)
 
 BENCHES = chain chain_noisy startup lo_leak lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
-          poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start sens logic
+          poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
+          sens logic
 
 .PHONY: all build check test signoff pending $(BENCHES)
 

@@ -125,3 +125,15 @@ receiver configuration, either locked or the project's own.
        to node g holds the output within about 50 degrees of the inverted
        input at a gain near 2.6, so the input stays at 10 to 12 kohm.
      - ``input_match`` (rf_input, every corner), ``rf_noise_figure``
+   * - R19
+     - At ss_hot node g is ready 959 ns after the supply against 1000 ns,
+       misses 1000 ns under mismatch, and the servo's fast mode has 18 to 34
+       degrees of phase margin, so node g rings once.
+     - Major
+     - A power-up phase bypasses the self-bias resistor and the servo
+       degeneration together, and a settling phase keeps part of the
+       degeneration shorted. Every configuration has 55 degrees or more and
+       node g is ready in 465 to 685 ns. Under mismatch the servo's own
+       offset (31 to 189 mV) keeps node g outside 20 mV, which stays open.
+     - ``startup_margin``, ``mix_start_margin``, ``g_late``,
+       ``g_loop_phases``; ``mix_start_mismatch`` is pending
