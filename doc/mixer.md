@@ -113,4 +113,4 @@ The mixer draws 186 uA at tt against a 160 uA budget, of which about 25 uA feed 
 
 mix_start is the only mixer bench with a mismatch run.
 
-The servo's input offset under mismatch is far above the 20 mV start-up band. With ten fixed-seed samples, mix_start left node g 46 to 182 mV from vg_ref at ss_hot and 31 to 189 mV at ss_cold (schematic), with both start-up phases over and the aid off, so the mismatch row is not met. Every current mismatch between the servo's two 2.5 uA tails or its two load devices flows through the 1 Mohm degeneration, and a few percent of 2.5 uA across half of 1 Mohm is tens of millivolts. The offset also bears on g_at_ref, whose row has no mismatch run. Running the pair at a fraction of the current with much larger tail and load devices, or lowering the degeneration and reducing the servo gain at the mirror NMOS instead, would cut it. Neither has been tried.
+The servo's input offset under mismatch is far above the 20 mV start-up band. With ten fixed-seed samples, mix_start left node g 46 to 182 mV from vg_ref at ss_hot and 31 to 189 mV at ss_cold (schematic), with both start-up phases over and the aid off, so the mismatch row is not met. Every current mismatch between the servo's two 2.5 uA tails or its two load devices flows through the 1 Mohm degeneration, and a few percent of 2.5 uA across half of 1 Mohm is tens of millivolts. The offset also bears on g_at_ref, whose row has no mismatch run. Running the pair from 0.5 uA tails with much larger tail and load devices brought the spread at ss_hot to 3 to 23 mV, but in that trial the power-up phase needed extra tail current whose switch-off moved node g by about 30 mV, so it was not kept. Lowering the degeneration and reducing the servo gain at the mirror NMOS instead has not been tried.
