@@ -125,10 +125,61 @@ receiver configuration, either locked or the project's own.
        to node g holds the output within about 50 degrees of the inverted
        input at a gain near 2.6, so the input stays at 10 to 12 kohm.
      - ``input_match`` (rf_input, every corner), ``rf_noise_figure``
+
+2 Review of the first landing
+=============================
+
+The landed circuits, benches and configuration were read again and short
+cases were run with ``signoff sim``. Each finding below was shown with a
+failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The board match's inductor is lossless. A real 0402 wire-wound part
+       (Q 30 at 2.44 GHz) costs about 2 dB of gate voltage and raises the
+       noise figure, and the chain had never run with that loss.
+     - Major
+     - The board match carries a 24.9 ohm series loss for the inductor (Q 30)
+       and 11.9 ohm for the shunt capacitor (Q 100), shared by every RF bench
+       and the chain. S11 is now -11.5 to -13.3 dB and the noise figure 3.9
+       to 4.1 dB (rf_input, rf_noise, schematic).
+     - ``input_match``, ``rf_noise_figure`` and the chain at every corner
+   * - R16
+     - ``slicer_tail`` was read at rest (0.261 V at ss_cold), while a
+       limiting '1' moves the whole tail current through the threshold
+       resistor and leaves 0.170 V.
+     - Minor
+     - The row reads the least headroom over a limiting burst in
+       envdet_step. The slicer pair was widened to 80 um, which keeps
+       0.228 V at ss_cold and 0.171 V at ss with low resistors (crossed
+       corner).
+     - ``slicer_tail`` (envdet_step, every corner)
+   * - R17
+     - The free-running LO moves 2.1 MHz per mV of supply, so a supply step
+       of about 10 mV after the search moves the IF out of 5 to 50 MHz.
+     - Major
+     - None in the design. The lo_drift bench prints the supply pushing,
+       temperature drift and the supply window after calibration at every
+       corner, for the datasheet.
+     - ``lo_drift`` and its supply-window goal
+   * - R18
+     - lo_leak held the ring at code 256, which is 2.4 GHz only near the ss
+       corners.
+     - Minor
+     - lo_leak searches the code nearest 2415 MHz at its corner first.
+     - ``lo_leak`` (every corner)
    * - R19
-     - At ss_hot node g is ready 959 ns after the supply against 1000 ns,
-       misses 1000 ns under mismatch, and the servo's fast mode has 18 to 34
-       degrees of phase margin, so node g rings once.
+     - Node g was ready at 959 ns at ss_hot against 1000 ns, missed it under
+       mismatch, and the servo's fast mode had 18 to 34 degrees of phase
+       margin.
      - Major
      - A power-up phase bypasses the self-bias resistor and the servo
        degeneration together, and a settling phase keeps part of the
@@ -137,3 +188,19 @@ receiver configuration, either locked or the project's own.
        offset (31 to 189 mV) keeps node g outside 20 mV, which stays open.
      - ``startup_margin``, ``mix_start_margin``, ``g_late``,
        ``g_loop_phases``; ``mix_start_mismatch`` is pending
+   * - R20
+     - Any carrier 5 to 50 MHz from the LO on either side reads as '1'.
+     - Major
+     - None in the design. The datasheet will state the blocker level
+       against offset from the model, with one transistor point. Not built
+       yet, listed in the pending list with the datasheet.
+     - Selectivity curve (model) and one chain run with a second carrier
+   * - R21
+     - The chain's first '0' bit cleared its hold window by 22 ns at
+       ss_cold, because the IF amplifier limits for about 0.8 us after the
+       LO starts, and failed in a mismatch sample.
+     - Major
+     - The pattern starts at 1000 ns, and the chain prints the recovery time
+       and the first bit's margin.
+     - ``first_bit_margin`` (chain, every corner, at least 100 ns) and the
+       chain's mismatch make target
