@@ -3,6 +3,7 @@
 # lo_drift.py          LO supply pushing at the searched code
 # ==============================================================================
 
+import argparse
 import os
 import sys
 import time
@@ -17,11 +18,20 @@ STEP_MV = 20.0
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, default=None,
+                        help="hold this code in place of the searched one (characterisation only)")
+    arguments = parser.parse_args()
     began = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
 
-    # code nearest 2415 MHz
-    code, frequency, table = nearest_code(folder / "search")
+    # code nearest 2415 MHz, or the one given
+    if arguments.code is None:
+        code, frequency, table = nearest_code(folder / "search")
+    else:
+        code = arguments.code
+        frequency = ring_frequency(folder / "given", code)
+        table = {code: frequency}
     search_s = time.time() - began
 
     # same code with the supply moved both ways

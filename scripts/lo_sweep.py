@@ -11,8 +11,13 @@ import numpy as np
 TARGET_MHZ = 2415.0
 CODES      = 512
 START_S    = 10e-9
-DWELL_S    = 4e-9
+DWELL_S    = 4.4e-9
 SETTLE_S   = 1.5e-9
+SETTLED_MHZ = 2.0
+
+
+class SettleError(ValueError):
+    pass
 
 
 def read_waveform(path):
@@ -49,20 +54,39 @@ def frequency_between(crossings, start, stop):
     return periods / (inside[periods] - inside[0])
 
 
+def pair_drift(crossings, begin, end, change):
+    """Change in MHz from the first to the last pair of periods read in a
+    window. A short read falls back on the last four edges after the code
+    change."""
+    read = crossings[(crossings >= begin) & (crossings <= end)]
+    if read.size < 4:
+        read = crossings[(crossings > change) & (crossings <= end)][-4:]
+    if read.size < 4:
+        raise SettleError(f"too few edges to check settling between {change:.4e} and {end:.4e} s")
+    early = 2 / (read[2] - read[0])
+    late  = 2 / (read[-1] - read[-3])
+    return abs(late - early) / 1e6
+
+
 def code_frequencies(time_s, voltage, codes=CODES, start=START_S, dwell=DWELL_S, settle=SETTLE_S):
     """Frequency in MHz of each code, and the change from its first to its last two periods."""
     level = 0.5 * (np.max(voltage) + np.min(voltage))
     crossings = rising_crossings(time_s, voltage, level)
     frequency = np.empty(codes)
-    drift     = np.zeros(codes)
+    drift     = np.empty(codes)
     for code in range(codes):
         begin = start + code * dwell + settle
         end   = start + (code + 1) * dwell
+        # code 0 is held from the start of the run
+        change = start + code * dwell if code else 0.0
         frequency[code] = frequency_between(crossings, begin, end) / 1e6
-        inside = crossings[(crossings >= begin) & (crossings <= end)]
-        if inside.size >= 5:
-            drift[code] = abs(2 / (inside[-1] - inside[-3]) - 2 / (inside[2] - inside[0])) / 1e6
+        drift[code]     = pair_drift(crossings, begin, end, change)
     return frequency, drift
+
+
+def unsettled_codes(drift, limit=SETTLED_MHZ):
+    """Codes whose frequency still moved by more than limit within their window."""
+    return [int(code) for code in np.nonzero(~(np.asarray(drift) <= limit))[0]]
 
 
 def window_mean(time_s, values, code, start=START_S, dwell=DWELL_S, settle=SETTLE_S):
@@ -104,8 +128,12 @@ def main(folder):
     deck_path = os.path.join(folder, "run.sp")
 
     time_s, voltage, current = read_waveform(data_path)
-    frequency, drift = code_frequencies(time_s, voltage)
+    frequency, drift = code_frequencies(time_s, voltage, codes=CODES)
     write_table(os.path.join(folder, "lo_table.txt"), frequency)
+    moving = unsettled_codes(drift)
+    if moving:
+        shown = ", ".join(f"{code} ({drift[code]:.2f} MHz)" for code in moving[:8])
+        raise SettleError(f"{len(moving)} codes not settled within their window: {shown}")
     code, error = best_code(frequency)
 
     # Simulation time is taken from the file dates, because the deck cannot time itself.

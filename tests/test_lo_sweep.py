@@ -2,6 +2,7 @@
 # test_lo_sweep.py     tests of the LO sweep measurement
 # ==============================================================================
 import os
+import shutil
 import subprocess
 import sys
 
@@ -19,7 +20,7 @@ CASES = os.path.join(HERE, "cases")
 # ------------------------------------------------------------------------------
 # Synthetic sweep
 # ------------------------------------------------------------------------------
-def synthetic_sweep(frequencies_mhz, duty=0.5, start=10e-9, dwell=4e-9, step=1e-12):
+def synthetic_sweep(frequencies_mhz, duty=0.5, start=10e-9, dwell=4.4e-9, step=1e-12):
     """Square-ish wave whose frequency changes at every window, continuous in phase."""
     time_s = np.arange(0.0, start + len(frequencies_mhz) * dwell, step)
     window = np.clip(((time_s - start) // dwell).astype(int), 0, len(frequencies_mhz) - 1)
@@ -64,8 +65,8 @@ def test_rising_crossings_ignore_falling_edges():
 def test_window_mean_of_a_ramp():
     time_s = np.linspace(0.0, 30e-9, 30001)
     values = time_s * 1e9
-    # code 1 settles over 16 to 18 ns, where the ramp averages 17
-    assert lo_sweep.window_mean(time_s, values, 1, settle=2e-9) == pytest.approx(17.0, rel=1e-6)
+    # code 1 is read from 16.4 to 18.8 ns, where the ramp averages 17.6
+    assert lo_sweep.window_mean(time_s, values, 1, settle=2e-9) == pytest.approx(17.6, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -106,6 +107,50 @@ def test_missing_file_exits_nonzero(tmp_path):
     script = os.path.join(HERE, "..", "scripts", "lo_sweep.py")
     result = subprocess.run([sys.executable, script, str(tmp_path)], capture_output=True)
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Settling within each window
+# ------------------------------------------------------------------------------
+def test_ramping_code_is_unsettled():
+    # code 1 moves from 2300 to 2500 MHz 3 ns into its 4.4 ns window, after its read starts
+    time_s, voltage, _ = lo_sweep.read_waveform(os.path.join(CASES, "lo_sweep_unsettled.dat"))
+    _, drift = lo_sweep.code_frequencies(time_s, voltage, codes=3)
+    assert drift[1] == pytest.approx(200.0, abs=2.0)
+    assert drift[0] < 1.0 and drift[2] < 1.0
+    assert lo_sweep.unsettled_codes(drift) == [1]
+
+
+def test_unsettled_sweep_fails(tmp_path, monkeypatch):
+    shutil.copy(os.path.join(CASES, "lo_sweep_unsettled.dat"), tmp_path / "lo_sweep.dat")
+    monkeypatch.setattr(lo_sweep, "CODES", 3)
+    with pytest.raises(lo_sweep.SettleError):
+        lo_sweep.main(str(tmp_path))
+
+
+def test_settled_sweep_passes(tmp_path, monkeypatch, capsys):
+    time_s, voltage = synthetic_sweep([2300.0, 2400.0, 2500.0], step=5e-12)
+    np.savetxt(tmp_path / "lo_sweep.dat", np.column_stack([time_s, voltage]))
+    monkeypatch.setattr(lo_sweep, "CODES", 3)
+    lo_sweep.main(str(tmp_path))
+    assert "max_step_mhz = 100" in capsys.readouterr().out
+
+
+def test_unsettled_codes_either_order():
+    assert lo_sweep.unsettled_codes([0.1, 3.0, 0.2, 2.5]) == [1, 3]
+    assert lo_sweep.unsettled_codes([2.5, 0.2, 3.0, 0.1]) == [0, 2]
+    assert lo_sweep.unsettled_codes([0.1, float("nan")]) == [1]
+
+
+def test_short_read_falls_back_on_the_last_four_edges():
+    # edges 1 ns apart, the 1.5 ns read holds two of them
+    crossings = np.arange(0.0, 10e-9, 1e-9) + 0.2e-9
+    assert lo_sweep.pair_drift(crossings, 4.5e-9, 6.0e-9, 2.0e-9) == pytest.approx(0.0, abs=1e-6)
+    slowing = np.concatenate([crossings[:5], crossings[4] + np.cumsum([1.0e-9, 1.1e-9, 1.2e-9, 1.3e-9])])
+    assert lo_sweep.pair_drift(slowing, 7.0e-9, 9.0e-9, 4.5e-9) > 50.0
+    # three edges after the code change cannot show settling
+    with pytest.raises(lo_sweep.SettleError):
+        lo_sweep.pair_drift(crossings, 4.5e-9, 6.0e-9, 3.5e-9)
 
 
 def test_stopped_oscillation_fails():
