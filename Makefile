@@ -7,11 +7,11 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 
-BENCHES = chain chain_noisy startup lo_leak lo_sweep prescaler prescaler_range rf_input \
+BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start sens logic
 
-.PHONY: all build check test signoff pending $(BENCHES)
+.PHONY: all build check test signoff pending lo_sweep_mismatch lo_drift_temperature $(BENCHES)
 
 all: check
 
@@ -21,6 +21,18 @@ all: check
 
 $(BENCHES):
 	$(SIM) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# LO characterisation, too long for CI
+# ------------------------------------------------------------------------------
+
+lo_sweep_mismatch:
+	$(SIM) lo_sweep --corner ss_cold,ff_cold --samples 5 -j 2 --out build/signoff/lo_sweep_mismatch
+
+# Holds CODE, the code that lo_drift searched at CORNER, while signoff sets each of TEMPS.
+lo_drift_temperature:
+	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 2 \
+	    --out build/signoff/lo_drift_temperature_$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

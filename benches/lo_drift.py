@@ -19,7 +19,10 @@ STEP_MV = 20.0
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, default=None,
+    # The temperature target holds the code searched at the corner while
+    # signoff moves the temperature, and can only reach the bench through its environment.
+    held = os.environ.get("LO_HOLD_CODE")
+    parser.add_argument("--code", type=int, default=int(held) if held else None,
                         help="hold this code in place of the searched one (characterisation only)")
     arguments = parser.parse_args()
     began = time.time()

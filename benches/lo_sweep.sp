@@ -14,15 +14,17 @@ vss   vss  0 0
 * ------------------------------------------------------------------------------
 * Binary code count, one code every 4.4 ns from 10 ns
 * ------------------------------------------------------------------------------
+* Bit k switches k times 2 ps late. Edges of several bits at one instant land
+* as breakpoints a rounding error apart, and the step between them collapses.
 vcode0 code_in0 0 pulse({vdd} 0 14.375n 50p 50p 4.35n 8.8n)
-vcode1 code_in1 0 pulse({vdd} 0 18.775n 50p 50p 8.75n 17.6n)
-vcode2 code_in2 0 pulse({vdd} 0 27.575n 50p 50p 17.55n 35.2n)
-vcode3 code_in3 0 pulse({vdd} 0 45.175n 50p 50p 35.15n 70.4n)
-vcode4 code_in4 0 pulse({vdd} 0 80.375n 50p 50p 70.35n 140.8n)
-vcode5 code_in5 0 pulse({vdd} 0 150.775n 50p 50p 140.75n 281.6n)
-vcode6 code_in6 0 pulse({vdd} 0 291.575n 50p 50p 281.55n 563.2n)
-vcode7 code_in7 0 pulse({vdd} 0 573.175n 50p 50p 563.15n 1126.4n)
-vcode8 code_in8 0 pulse({vdd} 0 1136.375n 50p 50p 1126.35n 2252.8n)
+vcode1 code_in1 0 pulse({vdd} 0 18.777n 50p 50p 8.75n 17.6n)
+vcode2 code_in2 0 pulse({vdd} 0 27.579n 50p 50p 17.55n 35.2n)
+vcode3 code_in3 0 pulse({vdd} 0 45.181n 50p 50p 35.15n 70.4n)
+vcode4 code_in4 0 pulse({vdd} 0 80.383n 50p 50p 70.35n 140.8n)
+vcode5 code_in5 0 pulse({vdd} 0 150.785n 50p 50p 140.75n 281.6n)
+vcode6 code_in6 0 pulse({vdd} 0 291.587n 50p 50p 281.55n 563.2n)
+vcode7 code_in7 0 pulse({vdd} 0 573.189n 50p 50p 563.15n 1126.4n)
+vcode8 code_in8 0 pulse({vdd} 0 1136.391n 50p 50p 1126.35n 2252.8n)
 
 xcode0 code_in0 vss vss vdd vdd c0 sky130_fd_sc_hd__inv_1
 xcode1 code_in1 vss vss vdd vdd c1 sky130_fd_sc_hd__inv_1
@@ -56,10 +58,9 @@ set num_threads=1
 option klu
 save lo_clk i(vring)
 * An 8 ps cap reads about 1.5 MHz below a 5 ps one at 2.4 GHz, for 60% of the
-* CPU. Coarser caps move the best code's error by several MHz at ff, and 20 ps
-* fails with a timestep too small at a code edge. The run ends on a window
-* edge, because an end 75 ps before a code edge also fails that way.
-tran 8p 2262.8n 0 8p uic
+* CPU. Coarser caps move the best code's error by several MHz at ff. The run
+* ends 0.4 ns after the last code edge, clear of every breakpoint.
+tran 8p 2263.2n 0 8p uic
 wrdata lo_sweep.dat v(lo_clk) i(vring)
 .endc
 .end

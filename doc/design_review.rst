@@ -94,7 +94,8 @@ receiver configuration, either locked or the project's own.
      - Major
      - lo_sweep is one continuous transient, and the chain simulates only
        the codes that the search asks for.
-     - Run times printed by each bench and recorded in the README
+     - Run times printed by each bench and recorded in the README; lo_sweep
+       CPU per corner in the LO note
    * - R11
      - A ring topping at 2412 MHz or starting at 2418 MHz raises cal_fail,
        and the next code after 511 wraps to 0.
@@ -125,3 +126,20 @@ receiver configuration, either locked or the project's own.
        to node g holds the output within about 50 degrees of the inverted
        input at a gain near 2.6, so the input stays at 10 to 12 kohm.
      - ``input_match`` (rf_input, every corner), ``rf_noise_figure``
+   * - R17
+     - The loaded ring moves about 2.1 MHz per mV of supply at tt, so a
+       supply change of about 10 mV after the search moves the IF out of
+       5 to 50 MHz.
+     - Major
+     - None within the specification. Supply pushing and the supply window
+       after the search are characterised per corner, and a search precedes
+       every listen.
+     - ``lo_drift`` with the goals ``lo_drift.supply_rise_mv`` and
+       ``lo_drift.supply_fall_mv`` (10 mV at least), every corner
+   * - R18
+     - lo_leak held the ring at code 256, which is 2.4 GHz only near the ss
+       corners.
+     - Major
+     - lo_leak searches the code nearest 2415 MHz at its own corner and
+       measures the leakage there.
+     - ``lo_leak`` at every corner

@@ -13,7 +13,7 @@ CODES      = 512
 START_S    = 10e-9
 DWELL_S    = 4.4e-9
 SETTLE_S   = 1.5e-9
-SETTLED_MHZ = 2.0
+SETTLED     = 1e-3
 
 
 class SettleError(ValueError):
@@ -84,9 +84,11 @@ def code_frequencies(time_s, voltage, codes=CODES, start=START_S, dwell=DWELL_S,
     return frequency, drift
 
 
-def unsettled_codes(drift, limit=SETTLED_MHZ):
-    """Codes whose frequency still moved by more than limit within their window."""
-    return [int(code) for code in np.nonzero(~(np.asarray(drift) <= limit))[0]]
+def unsettled_codes(drift, frequency, limit=SETTLED):
+    """Codes whose frequency still moved by more than the fraction limit of
+    itself within their window."""
+    moved = np.asarray(drift) / np.asarray(frequency)
+    return [int(code) for code in np.nonzero(~(moved <= limit))[0]]
 
 
 def window_mean(time_s, values, code, start=START_S, dwell=DWELL_S, settle=SETTLE_S):
@@ -130,7 +132,7 @@ def main(folder):
     time_s, voltage, current = read_waveform(data_path)
     frequency, drift = code_frequencies(time_s, voltage, codes=CODES)
     write_table(os.path.join(folder, "lo_table.txt"), frequency)
-    moving = unsettled_codes(drift)
+    moving = unsettled_codes(drift, frequency)
     if moving:
         shown = ", ".join(f"{code} ({drift[code]:.2f} MHz)" for code in moving[:8])
         raise SettleError(f"{len(moving)} codes not settled within their window: {shown}")

@@ -118,7 +118,7 @@ def test_ramping_code_is_unsettled():
     _, drift = lo_sweep.code_frequencies(time_s, voltage, codes=3)
     assert drift[1] == pytest.approx(200.0, abs=2.0)
     assert drift[0] < 1.0 and drift[2] < 1.0
-    assert lo_sweep.unsettled_codes(drift) == [1]
+    assert lo_sweep.unsettled_codes(drift, [2300.0, 2400.0, 2500.0]) == [1]
 
 
 def test_unsettled_sweep_fails(tmp_path, monkeypatch):
@@ -137,9 +137,11 @@ def test_settled_sweep_passes(tmp_path, monkeypatch, capsys):
 
 
 def test_unsettled_codes_either_order():
-    assert lo_sweep.unsettled_codes([0.1, 3.0, 0.2, 2.5]) == [1, 3]
-    assert lo_sweep.unsettled_codes([2.5, 0.2, 3.0, 0.1]) == [0, 2]
-    assert lo_sweep.unsettled_codes([0.1, float("nan")]) == [1]
+    # 0.1% of 2000 MHz is 2 MHz, of 4000 MHz 4 MHz
+    frequency = [2000.0, 2000.0, 4000.0, 4000.0]
+    assert lo_sweep.unsettled_codes([0.1, 2.5, 3.5, 4.5], frequency) == [1, 3]
+    assert lo_sweep.unsettled_codes([4.5, 3.5, 2.5, 0.1], frequency[::-1]) == [0, 2]
+    assert lo_sweep.unsettled_codes([0.1, float("nan")], [2000.0, 2000.0]) == [1]
 
 
 def test_short_read_falls_back_on_the_last_four_edges():

@@ -43,15 +43,21 @@ The legs of each array are listed below. Resistor values are at the typical corn
 
 ## 4 Verification
 
-Each bench below runs the schematic with junction areas and estimated wire loads. The ring's lo_p and lo_n each drive the gate of an nfet_01v8 (W 5 um, L 0.15 um) with source and drain at 0.3 V and 5 fF of wire, standing in for a mixer switch, and lo_clk drives the real prescaler. Code bits come from kit inverters.
+Each bench below runs the schematic with junction areas and estimated wire loads. In lo_sweep and prescaler_range the ring's lo_p and lo_n each drive the gate of an nfet_01v8 (W 5 um, L 0.15 um) with source and drain at 0.3 V and 5 fF of wire, standing in for a mixer switch. In lo_leak and lo_drift the ring drives the real mixer with its bias. lo_clk always drives the real prescaler, and code bits always come from kit inverters.
 
 | Bench           | Figures                                      | Stimulus                                                       |
 |-----------------|----------------------------------------------|----------------------------------------------------------------|
-| lo_sweep        | best_error_mhz, max_step_mhz, and informative f_code0_mhz, f_code511_mhz, mean_step_mhz, best_code, settle_drift_mhz, ring_idd_ua, run_s | one transient that counts through all 512 codes, one code every 4 ns after 10 ns at code 0 |
+| lo_sweep        | best_error_mhz, max_step_mhz, and informative f_code0_mhz, f_code511_mhz, mean_step_mhz, best_code, settle_drift_mhz, ring_idd_ua, run_s | one transient that counts through all 512 codes, one code every 4.4 ns after 10 ns at code 0 |
+| lo_leak         | lo_leak_mv, code, f_lo_mhz, search_f_mhz     | receiver front with the port idle, ring held at the searched code |
+| lo_drift        | pushing_mhz_per_mv, supply_rise_mv, supply_fall_mv, code, f_lo_mhz, if_mhz | loaded ring held at the searched code, supply 20 mV below and above the corner's |
 | prescaler       | ratio, idd_ua                                | pulse source with 30 ps edges through 50 ohm and two kit inverters, at fin_ghz |
 | prescaler_range | ratio_low, ratio_high, f_low_mhz, f_high_mhz | loaded rings held at code 0 and code 511, each with its own prescaler |
 
-The lo_sweep script (scripts/lo_sweep.py) reads lo_clk from the run folder, finds its rising crossings by interpolation, and takes each code's frequency over an even number of periods from 1.5 ns after the code change to the end of the window. The prescaler's first stage loads alternate LO cycles differently, which makes consecutive periods differ by about 1%, and an even count cancels that ripple. The 1.5 ns allows for the carry from code 255 to 256, the slowest code change. settle_drift_mhz compares the first and last pairs of periods in each window. The script writes lo_table.txt with one line per code (code and frequency in MHz) to the run folder.
+The lo_sweep script (scripts/lo_sweep.py) reads lo_clk from the run folder, finds its rising crossings by interpolation, and takes each code's frequency over an even number of periods from 1.5 ns after the code change to the end of the window. The prescaler's first stage loads alternate LO cycles differently, which makes consecutive periods differ by about 1%, and an even count cancels that ripple. The 1.5 ns allows for the carry from code 255 to 256, the slowest code change. The script then compares the first and the last pair of periods that it read, or the last four rising edges after the code change where the read holds fewer. If any code moved by more than 0.1% of its frequency, the script exits with an error and prints no figure. The 4.4 ns window holds four rising edges down to 909 MHz, below the lowest code at ss_cold. settle_drift_mhz is the largest such change over the sweep. The script writes lo_table.txt with one line per code (code and frequency in MHz) to the run folder.
+
+The sweep runs with KLU and an 8 ps time step cap. Each code bit switches 2 ps after the bit below it, because the edges of several bits at one instant stopped the transient with a timestep too small.
+
+lo_leak and lo_drift find their code by simulation at their own corner. Each replays the logic's search (rtl/lo_cal.sv against the ring part of the model) in Icarus and simulates every code that the search asks for on the loaded ring (benches/lo_ring.sp, 30 ns from a kick, frequency over 16 LO periods after 8 ns). The search keeps the code nearest 2415 MHz, as in the receiver. lo_leak then runs the receiver front at that code for 40 ns and prints half the peak-to-peak differential voltage at the IF amplifier's first gates from 20 to 40 ns. lo_drift runs the ring at that code again with the supply 20 mV lower and 20 mV higher. Pushing is the slope of a straight line through the three points. The supply window is the supply change, in each direction, at which the IF (2440 MHz minus f_LO) leaves 5 to 50 MHz, interpolated between the points and extended along the outer segment beyond them.
 
 ## 5 Results
 
