@@ -10,9 +10,9 @@ import numpy as np
 from scripts.search import icarus_runner, replay
 from scripts.spice_io import fill_template, parse_figures, run_ngspice
 
-ROOT      = Path(__file__).resolve().parents[1]
-TEMPLATE  = ROOT / "benches/lo_ring.sp"
-MAX_CODES = 12
+ROOT        = Path(__file__).resolve().parents[1]
+TEMPLATE    = ROOT / "benches/lo_ring.sp"
+MAX_CODES   = 12
 CARRIER_MHZ = 2440.0
 IF_LOW_MHZ  = 5.0
 IF_HIGH_MHZ = 50.0

@@ -92,12 +92,14 @@ The -55 dBm chain at tt took 1130 s and decoded with no error. The chain times a
 
 ## 3 Commands
 
-A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 3 with numpy and pytest, and the `signoff` command. The two commands below run the main job and the tests.
+A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 3 with numpy and pytest, and the `signoff` command. The commands below run the main job, the tests and the LO characterisation that is too long for CI.
 
 | Command         | What it runs                                                                                     |
 |-----------------|--------------------------------------------------------------------------------------------------|
 | `make chain`    | the LO search, then the whole receiver on transistors decoding 0 1011 0 from -50 dBm at the typical corner |
 | `make check`    | the unit tests, `signoff run` on every configuration in `signoff/`, and the pending list (the same as CI) |
+| `make lo_sweep_mismatch` | lo_sweep with 5 fixed-seed mismatch samples at ss_cold and ff_cold, too long for CI |
+| `make lo_drift_temperature CORNER=tt CODE=114 TEMPS=17,37` | lo_drift holding CODE while signoff sets each of TEMPS at CORNER |
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
 
