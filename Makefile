@@ -31,7 +31,7 @@ lo_sweep_mismatch:
 
 # Holds CODE, the code that lo_drift searched at CORNER, while signoff sets each of TEMPS.
 lo_drift_temperature:
-	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 2 \
+	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
 	    --out build/signoff/lo_drift_temperature_$(CORNER)
 
 # ------------------------------------------------------------------------------

@@ -61,18 +61,71 @@ lo_leak and lo_drift find their code by simulation at their own corner. Each rep
 
 ## 5 Results
 
-The figures below come from the schematic runs of lo_sweep and prescaler_range at each corner. The ring current is the average vdd current of the ring block at the best code.
+Every figure in this section comes from the schematic, run with `signoff sim` one bench at a time.
 
-| Corner  | f(code 0) MHz | f(code 511) MHz | Best error MHz | Best code | Max step MHz | Mean step MHz | Ring current uA |
-|---------|---------------|-----------------|----------------|-----------|--------------|---------------|-----------------|
-| tt      | 1497          | 3540            | 1.99           | 114       | 12.04        | 4.00          | 705             |
-| ss_cold | 970           | 2487            | 0.08           | 451       | 12.08        | 2.97          | 682             |
-| ss_hot  | 1089          | 2557            | 0.61           | 395       | 12.39        | 2.87          | 694             |
-| ff_cold | 2091          | 4764            | 3.14           | 22        | 16.30        | 5.23          | 713             |
-| ff_hot  | 2133          | 4609            | 3.81           | 20        | 15.40        | 4.84          | 733             |
+### 5.1 Tuning range and steps
 
-The prescaler divides by exactly 16 at every corner, both when driven from 2.2 to 2.7 GHz in 0.1 GHz steps (prescaler) and when driven by the loaded ring at code 0 and code 511 (prescaler_range, from 973 MHz at ss_cold to 4764 MHz at ff_cold). Its supply current at 2.4 GHz is 87 uA at tt, 76 to 79 uA at ss and 95 to 98 uA at ff.
+The figures below come from lo_sweep at each corner with the 8 ps cap and 4.4 ns windows. The ring current is the average vdd current of the ring block at the best code.
+
+| Corner  | f(code 0) MHz | f(code 511) MHz | Best error MHz | Best code | Max step MHz | Mean step MHz | Settle drift MHz | Ring current uA |
+|---------|---------------|-----------------|----------------|-----------|--------------|---------------|------------------|-----------------|
+| tt      | 1497          | 3534            | 0.24           | 114       | 12.04        | 3.99          | 0.84             | 705             |
+| ss_cold | 970           | 2485            | 0.42           | 452       | 11.61        | 2.97          | 0.34             | 683             |
+| ss_hot  | 1088          | 2555            | 0.15           | 396       | 8.65         | 2.87          | 0.25             | 693             |
+| ff_cold | 2090          | 4749            | 4.80           | 22        | 16.13        | 5.20          | 2.77             | 712             |
+| ff_hot  | 2132          | 4595            | 5.61           | 20        | 15.27        | 4.82          | 1.61             | 733             |
+
+The ff_cold figures were read again from the same waveform after the settle limit became relative (see the failure note on the sweep window), and the other corners ran with the final script.
+
+The table below compares the two row figures with those of the earlier sweep (5 ps cap, 4 ns windows, no KLU) from the last whole sign-off run. The earlier tt figures were also reproduced by a run on this machine. At tt the new sweep reads every code slightly low, by 0.4 MHz at 1.5 GHz, 1.7 MHz at 2.4 GHz and 6 MHz at 3.5 GHz, mostly because of the coarser step. Near 2415 MHz the ff corners step by 10 to 13 MHz, so that shift moves their best error by up to 1.8 MHz. At the ss corners the read now spans at least two periods at the lowest codes, where it could hold only one before, and their largest steps fell.
+
+| Corner  | Best error before MHz | Best error after MHz | Max step before MHz | Max step after MHz |
+|---------|-----------------------|----------------------|---------------------|--------------------|
+| tt      | 1.99                  | 0.24                 | 12.04               | 12.04              |
+| ss_cold | 0.08                  | 0.42                 | 12.08               | 11.61              |
+| ss_hot  | 0.61                  | 0.15                 | 12.39               | 8.65               |
+| ff_cold | 3.14                  | 4.80                 | 16.30               | 16.13              |
+| ff_hot  | 3.81                  | 5.61                 | 15.40               | 15.27              |
+
+The CPU time of one lo_sweep run is listed below. The earlier tt run took 694 s on this machine, and 13 to 16 minutes a corner in the whole sign-off run.
+
+| Corner  | CPU s |
+|---------|-------|
+| tt      | 429   |
+| ss_cold | 400   |
+| ss_hot  | 409   |
+| ff_cold | 489   |
+| ff_hot  | 533   |
+
+### 5.2 LO leakage
+
+lo_leak gave the figures below. The searched codes equal those of the chain's search except at ff_cold, where codes 22 and 23 lie about 6.7 MHz either side of 2415 MHz and the chain's search, which reads lo_div, kept 23.
+
+| Corner  | Code | f_LO MHz | LO at stage 1 mV peak | CPU s |
+|---------|------|----------|-----------------------|-------|
+| tt      | 114  | 2413.2   | 3.81                  | 129   |
+| ss_cold | 454  | 2415.3   | 3.68                  | 98    |
+| ss_hot  | 397  | 2414.7   | 4.20                  | 113   |
+| ff_cold | 22   | 2408.3   | 3.28                  | 125   |
+| ff_hot  | 21   | 2420.2   | 3.93                  | 138   |
+
+The leakage stays below 4.2 mV against the 20 mV row at every corner. About 85% of each run is the search, which simulates nine codes.
+
+### 5.3 Supply and temperature drift
+
+The ring is free-running and draws its tuning current from vdd through its arrays, so the LO follows the supply and the temperature after the search. The figures below hold the ring at the code that lo_drift searched at each corner. Pushing and the supply window come from lo_drift at the corner. The temperature drift comes from `make lo_drift_temperature`, which runs the same bench with that code held while signoff sets the temperature 10 C below and above the corner's, and is the change in f_LO between the two runs over 20 C. A bench cannot set its own temperature, so the drift needs these two extra runs and is not a CI figure. The supply rise and fall are the supply changes after the search that move the IF (2440 MHz minus f_LO) to 5 MHz and to 50 MHz.
+
+| Corner  | Code | f_LO MHz | IF MHz | Pushing MHz/mV | Supply rise mV | Supply fall mV | f_LO at -10 C and +10 C MHz | Drift MHz/C | CPU s |
+|---------|------|----------|--------|----------------|----------------|----------------|-----------------------------|-------------|-------|
+TEMPROWS
+
+The project's goals ask for a supply window of 10 mV each way (lo_drift.supply_rise_mv and lo_drift.supply_fall_mv). Both ss corners miss it in both directions and ff_hot misses it for a supply rise, while tt and ff_cold meet it with less than 0.6 mV to spare on one side. Pushing is largest at the ss corners, which run slow devices from 1.62 V, and smallest at the ff corners. This is the architecture's limit and no fix lies within the specification. A search must precede every listen, and a regulated ring supply is the first step beyond the specification.
+
 
 ## 6 Open points
 
-The ring draws about 705 uA at the target code at tt, above its 600 uA budget. The top code reaches 2487 MHz at ss_cold and 2557 MHz at ss_hot, short of the 2.6 GHz margin, and the mean step at both ss corners is just under 3 MHz. lo_sweep takes 13 to 16 minutes of CPU at one corner, against a plan of about 6 minutes.
+The ring draws about 705 uA at the target code at tt, above its 600 uA budget. The top code reaches 2485 MHz at ss_cold and 2555 MHz at ss_hot, short of the 2.6 GHz margin, and the mean step at both ss corners is just under 3 MHz.
+
+lo_sweep takes 400 to 533 s of CPU at one corner, down from 694 s at tt on this machine, but still above the 6 minutes that the architecture budgets for it. The step cap sets both the CPU and the bias of the read frequencies, and the windows cannot shorten below 4.4 ns while the lowest codes at ss_cold must show four edges.
+
+The supply window after the search is below the 10 mV goal at ss_cold, ss_hot and ff_hot (section 5.3). The mismatch sweep covers ss_cold and ff_cold only.
