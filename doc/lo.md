@@ -115,9 +115,15 @@ The leakage stays below 4.2 mV against the 20 mV row at every corner. About 85% 
 
 The ring is free-running and draws its tuning current from vdd through its arrays, so the LO follows the supply and the temperature after the search. The figures below hold the ring at the code that lo_drift searched at each corner. Pushing and the supply window come from lo_drift at the corner. The temperature drift comes from `make lo_drift_temperature`, which runs the same bench with that code held while signoff sets the temperature 10 C below and above the corner's, and is the change in f_LO between the two runs over 20 C. A bench cannot set its own temperature, so the drift needs these two extra runs and is not a CI figure. The supply rise and fall are the supply changes after the search that move the IF (2440 MHz minus f_LO) to 5 MHz and to 50 MHz.
 
-| Corner  | Code | f_LO MHz | IF MHz | Pushing MHz/mV | Supply rise mV | Supply fall mV | f_LO at -10 C and +10 C MHz | Drift MHz/C | CPU s |
-|---------|------|----------|--------|----------------|----------------|----------------|-----------------------------|-------------|-------|
-TEMPROWS
+| Corner  | Code | f_LO MHz | IF MHz | Pushing MHz/mV | Supply rise mV | Supply fall mV | f_LO 10 C below and above MHz | Drift MHz/C | CPU s |
+|---------|------|----------|--------|----------------|----------------|----------------|-------------------------------|-------------|-------|
+| tt      | 114  | 2413.2   | 26.8   | 2.10           | 10.4           | 11.0           | 2404.9, 2420.1                | 0.76        | 104   |
+| ss_cold | 454  | 2415.3   | 24.7   | 3.17           | 6.2            | 7.9            | 2399.2, 2429.8                | 1.53        | 108   |
+| ss_hot  | 397  | 2414.7   | 25.3   | 2.63           | 7.7            | 9.3            | 2407.2, 2421.4                | 0.71        | 112   |
+| ff_cold | 22   | 2408.3   | 31.7   | 1.73           | 15.6           | 10.5           | 2399.1, 2415.9                | 0.84        | 141   |
+| ff_hot  | 21   | 2420.2   | 19.8   | 1.53           | 9.7            | 19.7           | 2420.3, 2419.2                | -0.06       | 140   |
+
+The LO rises with temperature at every corner except ff_hot, where it is flat within 1.1 MHz from 60 to 80 C. The cold corners were run down to -10 C and the hot ones up to 80 C, outside the receiver's 0 to 70 C range, so that each corner has its drift about its own temperature. The CPU column is lo_drift at the corner, search included; each pair of temperature runs took a further 56 to 67 s.
 
 The project's goals ask for a supply window of 10 mV each way (lo_drift.supply_rise_mv and lo_drift.supply_fall_mv). Both ss corners miss it in both directions and ff_hot misses it for a supply rise, while tt and ff_cold meet it with less than 0.6 mV to spare on one side. Pushing is largest at the ss corners, which run slow devices from 1.62 V, and smallest at the ff corners. This is the architecture's limit and no fix lies within the specification. A search must precede every listen, and a regulated ring supply is the first step beyond the specification.
 
