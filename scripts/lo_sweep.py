@@ -13,7 +13,7 @@ CODES      = 512
 START_S    = 10e-9
 DWELL_S    = 4.4e-9
 SETTLE_S   = 1.5e-9
-SETTLED     = 1e-3
+SETTLED    = 1e-3
 
 
 class SettleError(ValueError):

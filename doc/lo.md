@@ -53,7 +53,7 @@ Each bench below runs the schematic with junction areas and estimated wire loads
 | prescaler       | ratio, idd_ua                                | pulse source with 30 ps edges through 50 ohm and two kit inverters, at fin_ghz |
 | prescaler_range | ratio_low, ratio_high, f_low_mhz, f_high_mhz | loaded rings held at code 0 and code 511, each with its own prescaler |
 
-The lo_sweep script (scripts/lo_sweep.py) reads lo_clk from the run folder, finds its rising crossings by interpolation, and takes each code's frequency over an even number of periods from 1.5 ns after the code change to the end of the window. The prescaler's first stage loads alternate LO cycles differently, which makes consecutive periods differ by about 1%, and an even count cancels that ripple. The 1.5 ns allows for the carry from code 255 to 256, the slowest code change. The script then compares the first and the last pair of periods that it read, or the last four rising edges after the code change where the read holds fewer. If any code moved by more than 0.1% of its frequency, the script exits with an error and prints no figure. The 4.4 ns window holds four rising edges down to 909 MHz, below the lowest code at ss_cold. settle_drift_mhz is the largest such change over the sweep. The script writes lo_table.txt with one line per code (code and frequency in MHz) to the run folder.
+The lo_sweep script (scripts/lo_sweep.py) reads lo_clk from the run folder, finds its rising crossings by interpolation, and takes each code's frequency over an even number of periods from 1.5 ns after the code change to the end of the window. The prescaler's first stage loads alternate LO cycles differently, which makes consecutive periods differ by about 1%, and an even count cancels that ripple. The 1.5 ns allows for the carry from code 255 to 256, the slowest code change. The script then compares the first and the last pair of periods that it read, or the last four rising edges after the code change where the read holds fewer than four. If any code moved by more than 0.1% of its frequency, the script exits with an error and prints no figure. The 4.4 ns window holds four rising edges down to 909 MHz, below the lowest code at ss_cold. settle_drift_mhz is the largest such change over the sweep. The script writes lo_table.txt with one line per code (code and frequency in MHz) to the run folder.
 
 The sweep runs with KLU and an 8 ps time step cap. Each code bit switches 2 ps after the bit below it, because the edges of several bits at one instant stopped the transient with a timestep too small.
 
@@ -127,6 +127,12 @@ The LO rises with temperature at every corner except ff_hot, where it is flat wi
 
 The project's goals ask for a supply window of 10 mV each way (lo_drift.supply_rise_mv and lo_drift.supply_fall_mv). Both ss corners miss it in both directions and ff_hot misses it for a supply rise, while tt and ff_cold meet it with less than 0.6 mV to spare on one side. Pushing is largest at the ss corners, which run slow devices from 1.62 V, and smallest at the ff corners. This is the architecture's limit and no fix lies within the specification. A search must precede every listen, and a regulated ring supply is the first step beyond the specification.
 
+
+### 5.4 Prescaler
+
+The prescaler divides by exactly 16 at every corner, both when driven from 2.2 to 2.7 GHz in 0.1 GHz steps (prescaler) and when driven by the loaded ring at code 0 and code 511 (prescaler_range, from 973 MHz at ss_cold to 4764 MHz at ff_cold), in the last whole sign-off run. Its supply current at 2.4 GHz is 87 uA at tt, 76 to 79 uA at ss and 95 to 98 uA at ff. Neither bench was run again for this note, because neither the ring nor the prescaler has changed since.
+
+__MISMATCH__
 
 ## 6 Open points
 
