@@ -57,7 +57,7 @@ vsw sw 0 0.3
 set num_threads=1
 option klu
 save lo_clk i(vring)
-* An 8 ps cap reads about 1.5 MHz below a 5 ps one at 2.4 GHz, for 60% of the
+* An 8 ps cap reads about 1.7 MHz below a 5 ps one at 2.4 GHz, for 60% of the
 * CPU. Coarser caps move the best code's error by several MHz at ff. The run
 * ends 0.4 ns after the last code edge, clear of every breakpoint.
 tran 8p 2263.2n 0 8p uic
