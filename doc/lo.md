@@ -75,7 +75,7 @@ The figures below come from lo_sweep at each corner with the 8 ps cap and 4.4 ns
 | ff_cold | 2090          | 4749            | 4.80           | 22        | 16.13        | 5.20          | 2.77             | 712             |
 | ff_hot  | 2132          | 4595            | 5.61           | 20        | 15.27        | 4.82          | 1.61             | 733             |
 
-The ff_cold figures were read again from the same waveform after the settle limit became relative (see the failure note on the sweep window), and the other corners ran with the final script.
+The first ff_cold run stopped on the settle check (see the failure note on the sweep window). The ff_cold figures come from the nominal run of the mismatch target in section 5.5, which gave the same figures as the first waveform read again with the final script.
 
 The table below compares the two row figures with those of the earlier sweep (5 ps cap, 4 ns windows, no KLU) from the last whole sign-off run. The earlier tt figures were also reproduced by a run on this machine. At tt the new sweep reads every code slightly low, by 0.4 MHz at 1.5 GHz, 1.7 MHz at 2.4 GHz and 6 MHz at 3.5 GHz, mostly because of the coarser step. Near 2415 MHz the ff corners step by 10 to 13 MHz, so that shift moves their best error by up to 1.8 MHz. At the ss corners the read now spans at least two periods at the lowest codes, where it could hold only one before, and their largest steps fell.
 
@@ -132,7 +132,26 @@ The project's goals ask for a supply window of 10 mV each way (lo_drift.supply_r
 
 The prescaler divides by exactly 16 at every corner, both when driven from 2.2 to 2.7 GHz in 0.1 GHz steps (prescaler) and when driven by the loaded ring at code 0 and code 511 (prescaler_range, from 973 MHz at ss_cold to 4764 MHz at ff_cold), in the last whole sign-off run. Its supply current at 2.4 GHz is 87 uA at tt, 76 to 79 uA at ss and 95 to 98 uA at ff. Neither bench was run again for this note, because neither the ring nor the prescaler has changed since.
 
-__MISMATCH__
+### 5.5 Steps under mismatch
+
+`make lo_sweep_mismatch` runs lo_sweep with the nominal devices and five fixed-seed mismatch samples (seeds 1 to 5) at ss_cold and ff_cold. It takes 44 minutes of CPU at ss_cold and 51 minutes at ff_cold and is not part of CI. It was run once with the sweep described above, as one `signoff sim` call for each corner with one job, and gave the figures below. The largest step is compared with the 20 MHz that the specification allows between adjacent codes.
+
+| Corner  | Sample  | Best error MHz | Best code | Max step MHz | Codes        |
+|---------|---------|----------------|-----------|--------------|--------------|
+| ss_cold | nominal | 0.42           | 452       | 11.61        | 2 to 3       |
+| ss_cold | 1       | 0.05           | 464       | 11.48        | 63 to 64     |
+| ss_cold | 2       | 0.24           | 459       | 19.05        | 63 to 64     |
+| ss_cold | 3       | 0.60           | 433       | 9.64         | 15 to 16     |
+| ss_cold | 4       | 0.11           | 447       | 16.85        | 63 to 64     |
+| ss_cold | 5       | 0.42           | 442       | 17.66        | 31 to 32     |
+| ff_cold | nominal | 4.80           | 22        | 16.13        | 0 to 1       |
+| ff_cold | 1       | 4.78           | 23        | 21.16        | 63 to 64     |
+| ff_cold | 2       | 4.12           | 24        | 34.40        | 63 to 64     |
+| ff_cold | 3       | 5.84           | 20        | 16.71        | 15 to 16     |
+| ff_cold | 4       | 5.83           | 22        | 30.15        | 63 to 64     |
+| ff_cold | 5       | 4.39           | 22        | 31.39        | 31 to 32     |
+
+Every code settled in every sample. At ff_cold the largest step exceeds 20 MHz in four of the five samples, by up to 14.4 MHz, and at ss_cold it reaches 19.1 MHz. Every such step lies at the carry into bit 5 or bit 6 (codes 31 to 32 and 63 to 64), where all the lower legs switch off as one larger leg switches on, so the mismatch between the legs appears in the step at once. The nominal ring meets the step row at both corners, but it does not meet 20 MHz under mismatch at ff_cold.
 
 ## 6 Open points
 
@@ -140,4 +159,6 @@ The ring draws about 705 uA at the target code at tt, above its 600 uA budget. T
 
 lo_sweep takes 400 to 533 s of CPU at one corner, down from 694 s at tt on this machine, but still above the 6 minutes that the architecture budgets for it. The step cap sets both the CPU and the bias of the read frequencies, and the windows cannot shorten below 4.4 ns while the lowest codes at ss_cold must show four edges.
 
-The supply window after the search is below the 10 mV goal at ss_cold, ss_hot and ff_hot (section 5.3). The mismatch sweep covers ss_cold and ff_cold only.
+The supply window after the search is below the 10 mV goal at ss_cold, ss_hot and ff_hot (section 5.3).
+
+Under mismatch the step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples (section 5.5). The binary legs of the array need better matching at those carries, and no change has been made yet. The mismatch sweep covers ss_cold and ff_cold only.
