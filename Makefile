@@ -7,12 +7,12 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 
-BENCHES = chain chain_noisy startup lo_leak lo_sweep prescaler prescaler_range rf_input \
+BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
           sens logic
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch $(BENCHES)
+.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature $(BENCHES)
 
 all: check
 
@@ -36,7 +36,15 @@ crossings:
 	    -j 4 --out build/crossings
 
 chain_mismatch:
-	signoff sim benches/mismatch.toml chain --corner ss_cold -j 4 --out build/chain_mismatch
+	$(SIM) chain --corner ss_cold --at prf_dbm=-50 --samples 3 -j 4 --out build/chain_mismatch
+
+lo_sweep_mismatch:
+	$(SIM) lo_sweep --corner ss_cold,ff_cold --samples 5 -j 2 --out build/signoff/lo_sweep_mismatch
+
+# Holds CODE, the code that lo_drift searched at CORNER, while signoff sets each of TEMPS.
+lo_drift_temperature:
+	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
+	    --out build/signoff/lo_drift_temperature_$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

@@ -163,19 +163,23 @@ failing case.
        corner).
      - ``slicer_tail`` (envdet_step, every corner)
    * - R17
-     - The free-running LO moves 2.1 MHz per mV of supply, so a supply step
-       of about 10 mV after the search moves the IF out of 5 to 50 MHz.
+     - The loaded ring moves about 2.1 MHz per mV of supply at tt, so a
+       supply change of about 10 mV after the search moves the IF out of
+       5 to 50 MHz.
      - Major
-     - None in the design. The lo_drift bench prints the supply pushing,
-       temperature drift and the supply window after calibration at every
-       corner, for the datasheet.
-     - ``lo_drift`` and its supply-window goal
+     - None within the specification. Supply pushing and the supply window
+       after the search are characterised per corner, and a search precedes
+       every listen.
+     - ``lo_drift`` with the goals ``lo_drift.supply_rise_mv`` and
+       ``lo_drift.supply_fall_mv`` (10 mV at least), every corner;
+       both goals are pending (6.2 to 15.6 mV rise, 7.9 to 19.7 mV fall)
    * - R18
      - lo_leak held the ring at code 256, which is 2.4 GHz only near the ss
        corners.
-     - Minor
-     - lo_leak searches the code nearest 2415 MHz at its corner first.
-     - ``lo_leak`` (every corner)
+     - Major
+     - lo_leak searches the code nearest 2415 MHz at its own corner and
+       measures the leakage there.
+     - ``lo_leak`` at every corner
    * - R19
      - Node g was ready at 959 ns at ss_hot against 1000 ns, missed it under
        mismatch, and the servo's fast mode had 18 to 34 degrees of phase
