@@ -28,12 +28,14 @@ $(BENCHES):
 # ------------------------------------------------------------------------------
 
 CROSSINGS = x_ss_cold_hv,x_ff_hot_lv,x_tt_rc_high,x_tt_rc_low,x_ss_rc_low,x_ff_rc_high,x_sf_cold_lv,x_sf_hot_hv,x_fs_cold_lv,x_fs_hot_hv
-CROSSING_BENCHES = bias_op bias_startup rf_input rf_noise rf_stb g_loop ifamp_ac ifamp_noise \
-                   envdet_step slicer_op slicer_delay prescaler_range startup
+CROSSING_BENCHES = bias_op bias_startup rf_input rf_noise rf_stb g_loop g_loop_fast mix_start \
+                   startup ifamp_ac ifamp_noise envdet_step slicer_op slicer_delay prescaler_range
+SWEEP_CROSSINGS  = x_ss_rc_low,x_ff_rc_high,x_sf_cold_lv,x_fs_hot_hv
 
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	    -j 4 --out build/crossings
+	    -j 4 --out build/crossings/blocks
+	signoff sim benches/crossings.toml lo_sweep --corner $(SWEEP_CROSSINGS) -j 4 --out build/crossings/lo
 
 chain_mismatch:
 	$(SIM) chain --corner ss_cold --at prf_dbm=-50 --samples 3 -j 4 --out build/chain_mismatch

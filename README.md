@@ -101,6 +101,8 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 
 | `make layout`   | draws the IF amplifier into `build/gds/ifamp.gds`, which `make check` does before sign-off          |
 | `make lo_sweep_mismatch` | lo_sweep with 5 fixed-seed mismatch samples at ss_cold and ff_cold, too long for CI |
 | `make lo_drift_temperature CORNER=tt CODE=114 TEMPS=17,37` | lo_drift holding CODE while signoff sets each of TEMPS at CORNER |
+| `make chain_mismatch` | the chain with 3 fixed-seed mismatch samples at ss_cold, too long for CI, recorded in `doc/corners.md` |
+| `make crossings` | each block's short benches at the ten crossed corners of `benches/crossings.toml`, recorded in `doc/corners.md` |
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
 
