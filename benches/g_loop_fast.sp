@@ -67,8 +67,8 @@ if vecmax(loop_mag) > 1
   let phase_margin_deg = 180 + phase_at
   print ugf_mhz phase_margin_deg
 else
-  echo "note: loop gain below 1 at every frequency, no crossover"
-  echo "phase_margin_deg = 180"
+  * No crossover means no loop, so no margin is printed and the row fails.
+  echo "note: loop gain below 1 at every frequency, no crossover, no margin"
 end
 .endc
 .end
