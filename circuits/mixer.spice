@@ -94,21 +94,40 @@ cw_tr  tr vss 2f
 * The servo crosses near 100 kHz, well below the self-bias loop. Both loops
 * act on node g, and they ring when their crossovers come together.
 .subckt mixer_servo vdd vss g vg_ref pb pbias timer prime fast
-* degenerated PMOS pair
-XMta   sa pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 2.5 uA tail
-XMtb   sb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 2.5 uA tail
-XRs1   sa sm vss sky130_fd_pr__res_high_po w=0.35 l=200                 $ 200 k, shorted in power-up
-XRs2   sm sb vss sky130_fd_pr__res_high_po w=0.35 l=800                 $ 800 k, shorted until the timer ends
-XMa    ya g sa vdd sky130_fd_pr__pfet_01v8 w=8 l=1
-+      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ weak inversion, low offset
-XMbb   yb vg_ref sb vdd sky130_fd_pr__pfet_01v8 w=8 l=1
-+      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ weak inversion, low offset
-XMla   ya yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror load
-XMlb   yb yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ mirror load
+* PMOS pair on one shared tail
+* The pair runs undegenerated in weak inversion, and its gain is set by the
+* tail current alone. A degeneration resistor turns every tail or load
+* mismatch current into offset, so none is used.
+XMa    ya g tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
++      ad=2.32 as=4.64 pd=16.6 ps=33.2                                  $ weak inversion, low offset
+XMbb   yb vg_ref tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
++      ad=2.32 as=4.64 pd=16.6 ps=33.2                                  $ weak inversion, low offset
+XMla   ya yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ weak inversion, small swing of yb
+XMlb   yb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ weak inversion, small swing of yb
+
+* reference filter
+* The tail node drops about 0.1 V when the power-up tail is switched off,
+* and the pair's gate capacitance couples that into vg_ref, which comes from
+* 150 kohm. XCr holds vg_ref within a few millivolts of the step.
+XCr    vg_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pF
+
+* tail in three parts
+XMt    tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ final tail, sets the 100 kHz crossover
+XMts   ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ settling tail
+XMx    tail timer ts vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtp   tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2
++      ad=1.74 as=3.48 pd=12.6 ps=25.2                                  $ 7.5 uA power-up tail
+XMy    tail fast_slow tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
++      ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* power-up tail turned off over about 50 ns
+XRy    fast fast_slow vss sky130_fd_pr__res_high_po w=0.35 l=100          $ 100 k
+XCy    fast_slow vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14               $ 0.4 pF
 
 * dominant pole and zero
 XCz    yhold vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                 $ 20 pF
@@ -160,8 +179,6 @@ XMf3   fast prime_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMf4   fast prime_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMy    sa fast sm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ few k while on
 
 * settling phase
 * The IF amplifier's input couplings charge from vcm for a few microseconds
@@ -172,15 +189,14 @@ XMy    sa fast sm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3
 XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ about 0.3 uA
 XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                   $ 2 pF, settling phase ends at 6 to 9 us
-XMx    sm timer sb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ few k while on
 
 cw_ya  ya vss 2f
+cw_yb  yb vss 2f
+cw_tl  tail vss 2f
+cw_ts  ts vss 1f
+cw_tp  tp vss 2f
 cw_yh  yhold vss 2f
 cw_pbs pbias vss 3f
-cw_sa  sa vss 2f
-cw_sb  sb vss 2f
-cw_sm  sm vss 2f
 cw_st  start vss 2f
 cw_stb start_b vss 1f
 cw_hy  hy vss 1f
