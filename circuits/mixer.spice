@@ -95,39 +95,45 @@ cw_tr  tr vss 2f
 * act on node g, and they ring when their crossovers come together.
 .subckt mixer_servo vdd vss g vg_ref pb pbias timer prime fast
 * PMOS pair on one shared tail
-* The pair runs undegenerated in weak inversion, and its gain is set by the
-* tail current alone. A degeneration resistor turns every tail or load
-* mismatch current into offset, so none is used.
+* The pair has no degeneration. With a resistor between split tails, every
+* tail or load mismatch current flowed through it and gave tens of mV of
+* offset. The loop gain is now set by the tail current instead, which the
+* start-up phases switch.
 XMa    ya g tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
 +      ad=2.32 as=4.64 pd=16.6 ps=33.2                                  $ weak inversion, low offset
 XMbb   yb vg_ref tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
 +      ad=2.32 as=4.64 pd=16.6 ps=33.2                                  $ weak inversion, low offset
 XMla   ya yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ weak inversion, small swing of yb
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 16 um2 for matching, small swing of yb
 XMlb   yb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ weak inversion, small swing of yb
++      ad=1.16 as=1.16 pd=8.58 ps=8.58                                  $ 16 um2 for matching, small swing of yb
 
-* reference filter
-* The tail node drops about 0.1 V when the power-up tail is switched off,
-* and the pair's gate capacitance couples that into vg_ref, which comes from
-* 150 kohm. XCr holds vg_ref within a few millivolts of the step.
-XCr    vg_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pF
-
-* tail in three parts
+* tail currents
 XMt    tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ final tail, sets the 100 kHz crossover
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ 0.24 uA, crossover near 100 kHz
 XMts   ts pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ settling tail
++      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ 0.5 uA more while the timer is low
 XMx    tail timer ts vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtp   tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2
-+      ad=1.74 as=3.48 pd=12.6 ps=25.2                                  $ 7.5 uA power-up tail
++      ad=1.74 as=3.48 pd=12.6 ps=25.2                                  $ about 7 uA more while fast is low
 XMy    tail fast_slow tp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
 +      ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* power-up tail turned off over about 50 ns
-XRy    fast fast_slow vss sky130_fd_pr__res_high_po w=0.35 l=100          $ 100 k
+* power-up tail release
+* XMy turns off over about 80 ns after fast rises, while the self-bias
+* bypass opens within nanoseconds. The overlap is short against the period
+* of the power-up loop, and the slower release lowers the step that the
+* tail's switch-off puts on node g.
+XRy    fast fast_slow vss sky130_fd_pr__res_high_po w=0.35 l=100        $ 100 k
 XCy    fast_slow vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14               $ 0.4 pF
+
+* reference filter
+* When the power-up tail turns off, the pair's gate charge and the swing of
+* yb through XMbb's overlap capacitance pull on vg_ref, which comes from
+* 150 kohm. XCr holds that step to a few millivolts. A 2 pF capacitor made
+* vg_ref settle so slowly after power-up that node g trailed it.
+XCr    vg_ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  $ 1 pF
 
 * dominant pole and zero
 XCz    yhold vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100                 $ 20 pF
@@ -163,11 +169,11 @@ XMh    hy yhold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 +      ad=0.15 as=0.15 pd=1.58 ps=1.58                                  $ a third of XMv, hysteresis
 
 * power-up phase
-* Until prime passes the buffer threshold, fast is low. XMy then shorts XRs1
-* and XMi shorts the self-bias resistor, so the undegenerated pair drives a
-* plant without the slow pole of the gain stage gate. The buffer ends both
-* together within a few nanoseconds, because the servo at full gain with
-* the self-bias resistor back in place has only 17 to 34 degrees of margin.
+* Until prime passes the buffer threshold, fast is low. XMy then adds the
+* power-up tail and XMi shorts the self-bias resistor, so the pair at full
+* gain drives a plant without the slow pole of the gain stage gate. The
+* buffer ends both at nearly the same time, because the servo at full gain
+* with the self-bias resistor back in place has little phase margin.
 XMwp   prime pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ about 0.5 uA
 XCwp   prime vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                   $ 0.8 pF, phase ends at 1.2 to 1.6 us
@@ -182,10 +188,11 @@ XMf4   fast prime_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * settling phase
 * The IF amplifier's input couplings charge from vcm for a few microseconds
-* after power-up and pull on node g. XMx shorts XRs2 until the timer nears
-* half the supply, which keeps the servo two to four times faster than its
-* final loop over that time. The timer capacitors discharge only through the
-* junctions, so a short supply dip does not re-arm either phase.
+* after power-up and pull on node g. XMx adds the settling tail until the
+* timer nears half the supply, which keeps the servo two to three times
+* faster than its final loop over that time. The timer capacitors discharge
+* only through the junctions, so a short supply dip does not re-arm either
+* phase.
 XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ about 0.3 uA
 XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                   $ 2 pF, settling phase ends at 6 to 9 us
