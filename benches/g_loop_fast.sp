@@ -16,7 +16,7 @@ g_loop_fast: loop gain of the node g servo in its start-up phases
 *
 *   phase   prime   timer       servo state
 *   0       0       0           power-up, self-bias bypassed, full servo gain
-*   1       vdd     0           settling, XRs2 shorted
+*   1       vdd     0           settling, settling tail on
 *   2 to 5  vdd     0.3 to 0.6  handover to the final loop (g_loop)
 .param phase      = 0
 .param prime_frac = {phase > 0.5 ? 1 : 0}

@@ -181,13 +181,14 @@ failing case.
        mismatch, and the servo's fast mode had 18 to 34 degrees of phase
        margin.
      - Major
-     - A power-up phase bypasses the self-bias resistor and the servo
-       degeneration together, and a settling phase keeps part of the
-       degeneration shorted. Every configuration has 55 degrees or more and
-       node g is ready in 465 to 685 ns. Under mismatch the servo's own
-       offset (31 to 189 mV) keeps node g outside 20 mV, which stays open.
+     - A power-up phase bypasses the self-bias resistor and adds a large
+       servo tail, and a settling phase keeps a smaller one. The servo pair
+       has no degeneration and one shared tail, so its offset under
+       mismatch is a few millivolts. Every configuration has 51 degrees or
+       more, node g is ready in 245 to 561 ns, and in 206 to 714 ns with
+       ten mismatch samples at ss_hot and ss_cold.
      - ``startup_margin``, ``mix_start_margin``, ``g_late``,
-       ``g_loop_phases``; ``mix_start_mismatch`` is pending
+       ``g_loop_phases``, ``mix_start_mismatch``
    * - R20
      - Any carrier 5 to 50 MHz from the LO on either side reads as '1'.
      - Major
