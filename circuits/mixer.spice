@@ -153,12 +153,17 @@ XMd    pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * frequencies about thirty times. Once start has fallen, XMh adds a third to
 * XMv, which keeps the aid off while the servo pulls yhold back after an
 * overshoot. XMh follows yhold, so it cannot hold start low at power-up.
+* XMe feeds the follower only while fast is low. Under mismatch at ff_cold
+* the reference can exceed XMv's final current, and the aid would then stay
+* weakly on at the operating point and take node g from the servo.
 XMu    start pb vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=1
 +      ad=0.81 as=0.81 pd=6.18 ps=6.18                                  $ 1.75 uA reference
 XMv    start yhold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
 +      ad=0.44 as=0.44 pd=3.58 ps=3.58                                  $ half copy of XMs
-XMk    vdd start yhold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+XMk    aid start yhold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
 +      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ follower, off once start falls
+XMe    aid fast vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
++      ad=0.87 as=0.87 pd=6.58 ps=6.58                                  $ aid supply, power-up phase only
 XMin   start_b start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMip   start_b start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
@@ -190,9 +195,9 @@ XMf4   fast prime_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * The IF amplifier's input couplings charge from vcm for a few microseconds
 * after power-up and pull on node g. XMx adds the settling tail until the
 * timer nears half the supply, which keeps the servo two to three times
-* faster than its final loop over that time. The timer capacitors discharge
-* only through the junctions, so a short supply dip does not re-arm either
-* phase.
+* faster than its final loop over that time. A deep supply dip discharges
+* both timer capacitors through the drain junctions of XMwp and XMw and
+* re-arms the phases, while a shallow one is recovered by the final loop.
 XMw    timer pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2
 +      ad=0.12 as=0.12 pd=1.42 ps=1.42                                  $ about 0.3 uA
 XCw    timer vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32                   $ 2 pF, settling phase ends at 6 to 9 us
@@ -205,6 +210,7 @@ cw_tp  tp vss 2f
 cw_yh  yhold vss 2f
 cw_pbs pbias vss 3f
 cw_st  start vss 2f
+cw_aid aid vss 1f
 cw_stb start_b vss 1f
 cw_hy  hy vss 1f
 cw_pr  prime vss 2f

@@ -209,3 +209,74 @@ failing case.
        and the first bit's margin.
      - ``first_bit_margin`` (chain, every corner, at least 100 ns) and the
        chain's mismatch make target
+
+3 Review of the start-up change
+===============================
+
+The mixer servo's start-up phases changed the block's topology, so the
+change was reviewed against the specification by a reviewer who had no part
+in it. Each finding below was shown with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a supply ramp of 6 to 15 us at ss_hot, the power-up phase ends
+       before the start-up aid has released, at 81% of the supply, and node g
+       is ready 1.7 to 2.0 us after the supply reaches 90%.
+     - Major
+     - Not fixed. With the aid now cut at the end of the power-up phase,
+       node g is ready 0.53 us after the supply reaches 90% with a 3 us ramp
+       and 2.3 us after it with a 10 us ramp (ss_hot, mix_start with
+       ``--at ramp``). The supply must rise within 3 us, and the row stays
+       in the pending list.
+     - ``mix_start`` at a 100 ns ramp; slower ramps by hand, listed as
+       ``startup_slow_ramp`` in the pending list
+   * - S2
+     - Under mismatch at ff_cold the start-up aid stays weakly on at the
+       operating point in 6 of 10 samples and takes node g over (servo loop
+       gain 0.07 to 0.10 in place of 29).
+     - Major
+     - XMe feeds the aid's follower only while fast is low, so the aid
+       cannot act after the power-up phase or at any operating point. With
+       ten samples at ff_cold the servo's loop gain is 488 to 564 in every
+       sample (g_loop).
+     - ``g_loop_gain``; g_loop with ten samples at ff_cold, run by hand
+   * - S3
+     - g_loop, g_loop_fast and rf_stb printed a margin of 180 degrees when
+       the loop gain never reached 1, so a collapsed loop passed its
+       stability row. A mirror device cut to 0.42/8 at tt still read 180
+       degrees.
+     - Major
+     - The benches print no margin without a crossover, so the row fails,
+       and each loop's low-frequency gain is a row of its own.
+     - ``g_loop_gain``, ``g_loop_phases_gain``, ``rf_loop_gain``
+   * - S4
+     - A supply dip to 0 V for 2 us re-arms the power-up phase through the
+       timer devices' drain junctions, and a dip to 1.2 V for 1 us leaves
+       node g outside 20 mV for 3.1 us, against a comment that said a dip
+       re-arms neither phase.
+     - Minor
+     - The comment now says that a deep dip re-arms the phases and a
+       shallow one is recovered by the final loop. No supply-drop detector
+       was added, and no bench covers a dip.
+     - None yet, listed as ``startup_supply_dip`` in the pending list
+   * - S5
+     - The servo's offset under mismatch also reaches ff_cold: node g ends 15
+       to 233 mV from vg_ref in 9 of 10 mix_start samples, and in rf_noise
+       the gain NMOS falls to 91 uA and the noise figure rises to 9.1 dB.
+     - Major
+     - The servo pair has no degeneration and one shared tail, so node g
+       ends within 7.2 mV of vg_ref in every sample at ss_hot and ss_cold and
+       within 6.2 mV in rf_noise at ff_cold. The stack current under
+       mismatch still spreads from 70 to 152 uA at ff_cold (rf_noise, ten
+       samples), because the transconductor copies a single replica finger,
+       and that spread is listed in the pending list.
+     - ``mix_start_mismatch``; ``mixer_current_mismatch`` in the pending
+       list
