@@ -21,15 +21,15 @@ Xdet   vdd 0 outp outn env envr nb_det vb_det envdet
 .control
 set num_threads=1
 save if_p if_n
-tran 4p 360n 0 4p
+tran 4p 260n 0 4p
 
 * IF amplitude over four IF periods once the match has rung up
 let fif = 25e6
 let vif = v(if_p) - v(if_n)
 let if_c = vif*cos(2*pi*fif*time)
 let if_s = vif*sin(2*pi*fif*time)
-meas tran if_ci integ if_c from=200n to=360n
-meas tran if_si integ if_s from=200n to=360n
+meas tran if_ci integ if_c from=100n to=260n
+meas tran if_si integ if_s from=100n to=260n
 let if_mv_peak = 2e3*sqrt(if_ci^2 + if_si^2)/160n
 echo "if_mv_peak = $&if_mv_peak"
 .endc
