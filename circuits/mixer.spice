@@ -79,10 +79,13 @@ XMbp   pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1
 +      ad=2.32 as=2.32 pd=16.6 ps=16.6                                  $ low Vov for the servo tails
 
 * transconductor replica
-XMrp   tr pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1
-+      ad=4.64 as=4.64 pd=32.6 ps=32.6                                  $ 10 uA
-XMr    tr tr vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+      ad=0.24 as=0.24 pd=2.26 ps=2.26                                  $ one transconductor finger
+* The replica is eight transconductor fingers at eight times the current, so
+* its operating point is that of one finger while its mismatch, which sets
+* the whole stack current, is about three times smaller.
+XMrp   tr pb vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8
++      ad=18.6 as=21.3 pd=137 ps=158                                    $ 80 uA
+XMr    tr tr vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8
++      ad=0.97 as=1.17 pd=9.5 ps=11.5                                   $ eight transconductor fingers
 XRt    tr tg vss sky130_fd_pr__res_high_po w=0.35 l=49                  $ 50 k bias feed
 cw_pb  pb vss 2f
 cw_tr  tr vss 2f

@@ -274,9 +274,10 @@ in it. Each finding below was shown with a run.
      - Major
      - The servo pair has no degeneration and one shared tail, so node g
        ends within 7.2 mV of vg_ref in every sample at ss_hot and ss_cold and
-       within 6.2 mV in rf_noise at ff_cold. The stack current under
-       mismatch still spreads from 70 to 152 uA at ff_cold (rf_noise, ten
-       samples), because the transconductor copies a single replica finger,
-       and that spread is listed in the pending list.
-     - ``mix_start_mismatch``; ``mixer_current_mismatch`` in the pending
-       list
+       within 6.2 mV in rf_noise at ff_cold. The stack current then still
+       spread from 70 to 152 uA at ff_cold, because the transconductor
+       copied a single replica finger. The replica is now eight fingers at
+       eight times the current, and the spread is 111 to 159 uA at ff_cold
+       and 112 to 157 uA at ss_cold (rf_noise, ten samples).
+     - ``mix_start_mismatch``; rf_noise with ten samples at ff_cold and
+       ss_cold, run by hand

@@ -1,0 +1,94 @@
+# limenrx corners, crossings and mismatch
+
+## 1 Corners
+
+The receiver is signed off at five locked corners. They pair slow devices with a low supply and high res_high_po and MIM, and fast devices with a high supply and low res_high_po and MIM, which are the combinations that set the LO range, the headroom and the IF gain spread.
+
+| Corner  | Process | Supply (V) | Temperature (C) | res_high_po and MIM |
+|---------|---------|------------|-----------------|---------------------|
+| tt      | tt      | 1.80       | 27              | typical             |
+| ss_cold | ss      | 1.62       | 0               | high                |
+| ss_hot  | ss      | 1.62       | 70              | high                |
+| ff_cold | ff      | 1.98       | 0               | low                 |
+| ff_hot  | ff      | 1.98       | 70              | low                 |
+
+Rows with mismatch draw fixed-seed samples at the corners that each row names. The sample counts are chosen to fit the CI run and are given in section 4.
+
+## 2 Crossed corners
+
+The specification's ranges also allow the opposite pairings. The ten corners below cross them and are defined in `benches/crossings.toml`, which includes the receiver configuration, so every row is judged there with its own limit. They are run by `make crossings`, outside CI.
+
+| Crossing     | Process | Supply (V) | Temperature (C) | res_high_po and MIM |
+|--------------|---------|------------|-----------------|---------------------|
+| x_ss_cold_hv | ss      | 1.98       | 0               | high                |
+| x_ff_hot_lv  | ff      | 1.62       | 70              | low                 |
+| x_tt_rc_high | tt      | 1.80       | 27              | high                |
+| x_tt_rc_low  | tt      | 1.80       | 27              | low                 |
+| x_ss_rc_low  | ss      | 1.62       | 0               | low                 |
+| x_ff_rc_high | ff      | 1.98       | 70              | high                |
+| x_sf_cold_lv | sf      | 1.62       | 0               | typical             |
+| x_sf_hot_hv  | sf      | 1.98       | 70              | typical             |
+| x_fs_cold_lv | fs      | 1.62       | 0               | typical             |
+| x_fs_hot_hv  | fs      | 1.98       | 70              | typical             |
+
+### 2.1 Bias, IF amplifier, detector and slicer
+
+The figures below come from `make crossings` on the extracted IF amplifier, with the other blocks as schematics. The IF gain is the least from 5 to 50 MHz (if_gain, at least 40 dB), the 25 MHz gain is held to at most 47 dB (if_gain_ceiling), the noise is input-referred from 5 to 50 MHz (if_noise, at most 150 uV), the step is the detector's over the slicer's trip (detector_step, at least 2), and the tail is the slicer's least headroom during a burst (slicer_tail, at least 0.15 V). The bias reference settled before the supply reached 90% at every crossing but x_ss_rc_low, where it took 11 ns more (bias_startup).
+
+| Crossing     | IF gain (dB) | 25 MHz gain (dB) | Noise (uV) | Step ratio | Slicer tail (V) | Data fall (ns) | Holds |
+|--------------|--------------|------------------|------------|------------|-----------------|----------------|-------|
+| x_ss_cold_hv | 45.43        | 46.89            | 74.5       | 2.78       | 0.459           | 168            | yes   |
+| x_ff_hot_lv  | 42.89        | 43.54            | 83.0       | 2.51       | 0.205           | 102            | yes   |
+| x_tt_rc_high | 43.07        | 44.58            | 84.1       | 2.55       | 0.363           | 164            | yes   |
+| x_tt_rc_low  | 44.91        | 45.52            | 72.3       | 2.70       | 0.279           | 106            | yes   |
+| x_ss_rc_low  | 43.17        | 43.76            | 70.5       | 2.82       | 0.169           | 110            | yes   |
+| x_ff_rc_high | 43.88        | 45.46            | 91.1       | 2.48       | 0.508           | 160            | yes   |
+| x_sf_cold_lv | 39.73        | 40.68            | 84.1       | 2.36       | 0.188           | 134            | no, IF gain |
+| x_sf_hot_hv  | 44.41        | 45.43            | 84.4       | 2.52       | 0.423           | 128            | yes   |
+| x_fs_cold_lv | 43.69        | 44.70            | 74.9       | 2.72       | 0.238           | 139            | yes   |
+| x_fs_hot_hv  | 47.20        | 48.25            | 78.2       | 2.75       | 0.478           | 132            | no, 25 MHz gain |
+
+### 2.2 LO and prescaler
+
+The prescaler divided by 16.00 at the loaded ring's lowest and highest frequency at every crossing (prescaler_range). The ring's range is listed below, with the full sweep (lo_sweep) at the four crossings that move the range and the step most. A crossing marked range covers 2405 to 2425 MHz between its end codes, and its step was not swept.
+
+| Crossing     | Code 0 (MHz) | Code 511 (MHz) | Nearest to 2415 (MHz off) | Largest step (MHz) | Holds |
+|--------------|--------------|----------------|---------------------------|--------------------|-------|
+| x_ss_cold_hv | 1414         | 3566           | not swept                 | not swept          | range |
+| x_ff_hot_lv  | 1620         | 3528           | not swept                 | not swept          | range |
+| x_tt_rc_high | 1386         | 3434           | not swept                 | not swept          | range |
+| x_tt_rc_low  | 1638         | 3661           | not swept                 | not swept          | range |
+| x_ss_rc_low  | 1159         | 2648           | 0.09                      | 9.3                | yes   |
+| x_ff_rc_high | 1819         | 4316           | 1.40                      | 14.2               | yes   |
+| x_sf_cold_lv | 1054         | 2778           | 1.15                      | 9.8                | yes   |
+| x_sf_hot_hv  | 1696         | 3935           | not swept                 | not swept          | range |
+| x_fs_cold_lv | 1279         | 3030           | not swept                 | not swept          | range |
+| x_fs_hot_hv  | 1769         | 3999           | 3.69                      | 13.5               | yes   |
+
+MIXER_TABLE
+
+## 3 Findings at the crossings
+
+Two blocks failed at a crossing on their first run. The slicer's tail kept 0.127 V during a burst at x_ss_rc_low and 0.140 V at x_sf_cold_lv, against at least 0.15 V, because the constant-gm core runs its largest current with low resistors while the slow PMOS pair needs its largest Vsg. The slicer pair was widened from 20 um to 80 um, and the tail now keeps 0.169 V there (section 2.1).
+
+The IF amplifier still misses at two crossings. Its least gain is 39.73 dB at x_sf_cold_lv, against at least 40 dB, and its 25 MHz gain is 48.25 dB at x_fs_hot_hv, against at most 47 dB. Most of the spread comes from the supply, not from the process: at tt the 25 MHz gain is 43.19, 45.06 and 46.53 dB at 1.62, 1.80 and 1.98 V (ifamp_ac with `--at vdd`, extracted), and 44.74, 45.06 and 45.48 dB at 0, 27 and 70 C. Each stage's output sits a fixed drop below the supply, so the tail current sources of stages 2 to 5 see every millivolt of supply as drain voltage, and their channel-length modulation raises the tail currents with the supply. The crossings that pair a slow NMOS with a low supply, or a fast NMOS with a high supply, add the process spread to that. The locked corners do not combine them, because ss is locked at 1.62 V and ff at 1.98 V. The repair is a tail current that does not follow the supply, such as a cascoded tail or a longer tail device fed from a core unit of the same length, and it changes the drawn amplifier. Both crossings are listed in `signoff/pending` with their figures until then.
+
+## 4 Mismatch
+
+The rows and make targets below draw fixed-seed mismatch. Rows run in every CI run, and make targets are run by hand and recorded here, failures too. Every figure is the worst over the samples.
+
+| Figure                                  | Run                                   | Samples and corners        | Worst                      | Limit         | Holds |
+|-----------------------------------------|---------------------------------------|----------------------------|----------------------------|---------------|-------|
+| IF output offset (if_offset)            | ifamp_offset, extracted               | 30 at each of five corners | 12.1 mV                    | 40 mV at most | yes   |
+| Detector step over trip                 | envdet_step (detector_step_mismatch)  | 10 at each of five corners | 2.31 at ss_hot             | 2 at least    | yes   |
+| Slicer hysteresis                       | envdet_step (slicer_hysteresis_low, _high) | 10 at each of five corners | 17.1 to 32.4 mV        | 10 to 40 mV   | yes   |
+| Node g ready (mix_start_mismatch)       | mix_start                             | 10 at ss_hot and ss_cold   | 728 ns at ss_hot           | 800 ns at most | yes  |
+| Node g ready, by hand                   | mix_start                             | 10 at ff_cold              | 1.9 us in 2 of 10 samples  | 800 ns at most | no   |
+| Node g from vg_ref, by hand             | rf_noise                              | 10 at ff_cold              | 6.2 mV                     | 50 mV at most | yes   |
+| Gain NMOS current, by hand              | rf_noise                              | 10 at ff_cold              | 70 uA                      | 100 uA at least | no  |
+| Servo loop gain, by hand                | g_loop                                | 10 at ff_cold              | 488                        | 10 at least   | yes   |
+| Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ss_cold               | 19.1 MHz                   | 20 MHz at most | yes  |
+| Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ff_cold               | 34.4 MHz in 4 of 5 samples | 20 MHz at most | no   |
+| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 3 at ss_cold               | CHAIN_MM                   | 0             | CHAIN_MM_HOLDS |
+
+The IF, detector and slicer figures come from runs on the extracted IF amplifier with the other blocks as schematics. The mixer figures come from the schematic after the servo change recorded in the design review table (S2 and S5). The misses are listed in `signoff/pending` with their figures. The LO step misses at the carries into bits 5 and 6, where a bit 5 leg of 0.35 um res_high_po must match the sum of the five legs below it, and the gain NMOS current spreads because the transconductor copies a single replica finger.
