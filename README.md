@@ -20,13 +20,13 @@ The blocks, their files and their supply current at the typical corner are liste
 
 | Block     | File                      | Circuit                                                                 |
 |-----------|---------------------------|-------------------------------------------------------------------------|
-| mixer     | `circuits/mixer.spice`     | MIM DC block, complementary RF gain stage above node g, single-balanced mixer below it, servo holding node g |
+| mixer     | `circuits/mixer.spice`     | MIM DC block, complementary RF gain stage above node g, single-balanced mixer below it, low-offset servo holding node g with power-up and settling phases |
 | ring      | `circuits/ring.spice`      | three-stage pseudo-differential ring, top and bottom res_high_po arrays on one 9-bit code, LO buffers |
 | prescaler | `circuits/prescaler.spice` | four TSPC divide-by-2 stages and a buffer                              |
-| ifamp     | `circuits/ifamp.spice`     | MIM input coupling, five resistively loaded NMOS pairs with split tails |
+| ifamp     | `circuits/ifamp.spice`, `layout/ifamp.py` | MIM input coupling, five resistively loaded NMOS pairs with split tails, drawn with common-centroid pairs |
 | envdet    | `circuits/envdet.spice`    | source-coupled full-wave detector and its replica                      |
 | slicer    | `circuits/slicer.spice`    | PMOS-input continuous-time comparator with hysteresis                  |
-| bias      | `circuits/bias.spice`      | constant-gm reference on res_high_po, mirrors, vg_ref, vcm, vb_det     |
+| bias      | `circuits/bias.spice`      | constant-gm reference of four units a branch on res_high_po, mirrors, vg_ref, vcm, vb_det |
 | rx        | `circuits/rx.spice`        | receiver top for the chain testbench (not a listed cell)               |
 | lo_cal    | `rtl/lo_cal.sv`            | LO count against clk_ref and successive-approximation code search      |
 | lo_model  | `model/lo_model.sv`        | ring and prescaler as a table of f(code), for the search               |

@@ -65,7 +65,24 @@ The prescaler divided by 16.00 at the loaded ring's lowest and highest frequency
 | x_fs_cold_lv | 1279         | 3030           | not swept                 | not swept          | range |
 | x_fs_hot_hv  | 1769         | 3999           | 3.69                      | 13.5               | yes   |
 
-MIXER_TABLE
+### 2.3 Mixer and start-up
+
+The mixer's figures below come from `make crossings` on the schematic. The phase margin is the least over the servo's final loop and its six start-up configurations (g_loop, g_loop_fast, at least 45 degrees), and the self-bias loop's is from rf_stb. The start-up column is the time from the supply at 90% until the bias, the LO and node g have settled (startup, at most 800 ns for the project's margin row), and it was run before the transconductor replica was widened (see the failure note on the mixer replica), which moved the stack current by up to 25% at the crossings.
+
+| Crossing     | NF (dB) | S11 (dB) | Gain NMOS (uA) | g from vg_ref (mV) | Servo margin (deg) | RF loop margin (deg) | Start-up (ns) | Holds |
+|--------------|---------|----------|----------------|--------------------|--------------------|----------------------|---------------|-------|
+| x_ss_cold_hv | 3.84    | -11.6    | 155            | 1.6                | 45.5               | 100                  | 97            | yes   |
+| x_ff_hot_lv  | 4.20    | -13.6    | 164            | 2.1                | 65.5               | 130                  | 227           | yes   |
+| x_tt_rc_high | 3.83    | -12.3    | 167            | 1.9                | 54.5               | 109                  | 311           | yes   |
+| x_tt_rc_low  | 4.19    | -12.5    | 151            | 1.8                | 55.0               | 122                  | 92            | yes   |
+| x_ss_rc_low  | 4.24    | -12.2    | 132            | 1.7                | 49.2               | 121                  | 346           | yes   |
+| x_ff_rc_high | 3.79    | -13.3    | 199            | 2.1                | 60.8               | 113                  | 55            | yes   |
+| x_sf_cold_lv | 3.93    | -12.4    | 156            | 1.5                | 56.1               | 119                  | 342           | yes   |
+| x_sf_hot_hv  | 3.89    | -12.3    | 200            | 1.7                | 54.3               | 115                  | 500           | yes   |
+| x_fs_cold_lv | 4.08    | -12.9    | 127            | 2.1                | 56.4               | 116                  | 549           | yes   |
+| x_fs_hot_hv  | 4.01    | -12.7    | 168            | 2.2                | 56.4               | 111                  | 390           | yes   |
+
+The servo's power-up configuration keeps only 45.5 degrees at x_ss_cold_hv. Before the replica was widened, its loop gain in that configuration fell to 3.4 at x_sf_hot_hv, below the row's 10, and it holds 520 or more at every crossing now.
 
 ## 3 Findings at the crossings
 
@@ -89,6 +106,6 @@ The rows and make targets below draw fixed-seed mismatch. Rows run in every CI r
 | Servo loop gain, by hand                | g_loop                                | 10 at ff_cold              | 488                        | 10 at least   | yes   |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ss_cold               | 19.1 MHz                   | 20 MHz at most | yes  |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ff_cold               | 34.4 MHz in 4 of 5 samples | 20 MHz at most | no   |
-| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 3 at ss_cold               | CHAIN_MM                   | 0             | CHAIN_MM_HOLDS |
+| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 3 at ss_cold               | 3 bits in 2 of 3 samples   | 0             | no, before the replica change |
 
 The IF, detector and slicer figures come from runs on the extracted IF amplifier with the other blocks as schematics. The mixer figures come from the schematic after the servo change recorded in the design review table (S2 and S5). The misses are listed in `signoff/pending` with their figures. The LO step misses at the carries into bits 5 and 6, where a bit 5 leg of 0.35 um res_high_po must match the sum of the five legs below it, and the gain NMOS current spreads because the transconductor copies a single replica finger.

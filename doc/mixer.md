@@ -10,7 +10,7 @@ Node g is decoupled by 20 pF and held at vg_ref by a servo. Its PMOS pair (W=16 
 
 With a shared tail, a tail mismatch is common to both sides and gives no offset. A load mismatch is referred to the input by the ratio of load to pair transconductance, which is near one in weak inversion, so the offset stays at the threshold mismatch of the pair and load devices. A 1 pF MIM capacitor on vg_ref inside the servo holds the step that the pair puts on vg_ref when the power-up tail turns off.
 
-Below node g, two 150 ohm res_high_po loads, each shunted by 4.2 pF, feed two W=5 um LO switches. The RF transconductor has 28 fingers of 0.84 um and is biased from a one-finger replica carrying 10 uA from a local mirror of nb_mix. RF reaches it from the gain stage output through 0.39 pF.
+Below node g, two 150 ohm res_high_po loads, each shunted by 4.2 pF, feed two W=5 um LO switches. The RF transconductor has 28 fingers of 0.84 um and is biased from an eight-finger replica carrying 80 uA from a local mirror of nb_mix, so the replica's mismatch, which sets the whole stack current, stays small. RF reaches it from the gain stage output through 0.39 pF.
 
 ## 2 Start-up
 
@@ -113,12 +113,14 @@ The figures below come from `signoff sim` of each bench at each corner (schemati
 | g_burst_mv (mixer_conv)            | 50 max   | 16.6  | 20.0    | 17.4   | 12.7    | 13.6   |
 | idd_ua (mixer_conv)                |          | 180.9 | 198.2   | 229.2  | 136.5   | 165.9  |
 
+The table was run with a one-finger replica. With the eight-finger replica the same benches at the five corners give a gain NMOS current of 144 to 176 uA, a noise figure of 3.88 to 4.14 dB, S11 of -11.9 to -13.4 dB, g_burst of 15.0 to 18.3 mV, servo margins of 50.8 degrees or more in every configuration, start-up within 476 ns and node g ready within 489 ns (rf_noise, rf_input, mixer_conv, g_loop, g_loop_fast, startup and mix_start, schematic), and the whole receiver's figures are in the README's results table.
+
 The self-bias bypass adds about 0.5 fF to the input capacitance. With the same board match, the mixer without the start-up rework gave 32.7 fF, 3.98 dB and -12.5 dB at tt (rf_input and rf_noise, schematic), against 33.1 fF, 3.98 dB and -12.5 dB here.
 
 ## 6 Open problems
 
 The IF output is 3.1 to 5.3 mV peak against the 8 to 12 mV of the gain plan. The gain stage gives 5 to 7 dB at 2.44 GHz, because more gain with the same Cgd lowers the input resistance below what the match needs. The transconductor reaches about -15 dB from its gate with 150 ohm loads. A higher IF load or more stack current would close the gap, and both change the plan's noise and current budgets.
 
-The mixer draws 181 uA at tt against a 160 uA budget, of which about 20 uA feed the replica, the local P bias and the servo. The stack current spreads from 125 to 201 uA over the corners.
+The mixer draws about 250 uA at tt against a 160 uA budget, of which about 90 uA feed the replica, the local P bias and the servo.
 
-mix_start and rf_noise are the mixer benches with a mismatch run (section 2). The whole-receiver chain under mismatch has not been rerun with this servo.
+mix_start and rf_noise are the mixer benches with a mismatch run (section 2). The whole-receiver chain under mismatch (make chain_mismatch, three samples at ss_cold) decoded no '1' in two samples with the one-finger replica and has not been rerun with the eight-finger one.
