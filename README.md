@@ -33,62 +33,105 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-The table below is `build/signoff/limenrx/spec/table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores, with the bench that made each figure added. Every analog figure comes from the schematic netlists, with junction areas and estimated wire loads, and none yet from an extracted layout. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured yet stand in `signoff/pending`. Since that run the IF amplifier has been drawn, and the receiver configuration now simulates its extracted netlist. Its figures on both netlists are in the note "IF amplifier layout".
+The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores with the machine to itself, with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (capacitance only, from `layout/ifamp.py`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured or not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Bench | Status |
 |---|---|---|---|---|---|---|
 | chain_decode_typ | at most 0 | 0 | bits | tt prf_dbm=-50 | chain | met on the schematic |
 | chain_decode | at most 0 | 0 | bits | tt prf_dbm=-50 | chain | met on the schematic |
-| supply_current | at most 2 | 1.3778 | mA | tt prf_dbm=-50 | chain | met on the schematic |
-| lo_window | at most 10 | 3.806 | MHz | ff_hot | lo_sweep | met on the schematic |
-| lo_step | at most 20 | 16.3 | MHz | ff_cold | lo_sweep | met on the schematic |
+| supply_current | at most 2 | 1.4894 | mA | tt prf_dbm=-50 | chain | met on the schematic |
+| lo_window | at most 10 | 5.608 | MHz | ff_hot | lo_sweep | met on the schematic |
+| lo_step | at most 20 | 16.13 | MHz | ff_cold | lo_sweep | met on the schematic |
 | prescaler_divide | at least 15.9, at most 16.1 | 16 |  | tt fin_ghz=2.2 | prescaler | met on the schematic |
-| if_gain | at least 40 | 42.716 | dB | ss_cold | ifamp_ac | met on the schematic |
-| if_offset | at most 40 | 12.73 | mV | ff_hot sample 24 | ifamp_offset | met on the schematic |
-| if_noise | at most 150 | 89.487 | uV | ss_hot | ifamp_noise | met on the schematic |
-| rf_noise_figure | at most 10 | 2.6563 | dB | ff_cold | rf_noise | met on the schematic |
-| rf_stability | at least 45 | 79.332 | deg | ss_cold | rf_stb | met on the schematic |
-| g_loop_stability | at least 45 | 60.066 | deg | ss_cold | g_loop | met on the schematic |
-| startup | at most 1000 | 959.3 | ns | ss_hot | startup | met on the schematic |
+| if_gain | at least 40 | 42.011 | dB | ss_cold | ifamp_ac | met on the schematic |
+| if_offset | at most 40 | 12.05 | mV | ss_cold sample 16 | ifamp_offset | met on the schematic |
+| if_noise | at most 150 | 90.046 | uV | ss_hot | ifamp_noise | met on the schematic |
+| rf_noise_figure | at most 10 | 4.1414 | dB | ff_hot | rf_noise | met on the schematic |
+| rf_stability | at least 45 | 107.64 | deg | ss_cold | rf_stb | met on the schematic |
+| g_loop_stability | at least 45 | 75.518 | deg | ss_cold | g_loop | met on the schematic |
+| startup | at most 1000 | 476.4 | ns | ss_hot | startup | met on the schematic |
 | model_gain | at most 1 |  | dB |  | model | not measured |
 | logic_failures | at most 0 | 0 |  | tt | logic | met |
 | logic_reset | at most 0 | 0 |  | tt | logic | met |
 | flow_setup_slack | at least 0 |  | ns |  | flow | not measured |
 | flow_hold_slack | at least 0 |  | ns |  | flow | not measured |
 | flow_drc | at most 0 |  |  |  | flow | not measured |
-| sensitivity_estimate | at most -70 | -65.5 | dBm | ff_cold | sens | missed on the schematic (stretch) |
+| sensitivity_estimate | at most -70 | -66.2 | dBm | ff_hot | sens | missed on the schematic (stretch) |
 | chain_decode_55 | at most 0 | 0 | bits | tt prf_dbm=-55 | chain | met on the schematic (stretch) |
 | noisy_zeros | at most 0 | 0 | bits | tt | chain_noisy | met on the schematic |
-| if_output_noise | at most 40 | 23.7 | mV | tt | chain_noisy | met on the schematic |
-| lo_leak | at most 20 | 4.67 | mV | ss_hot | lo_leak | met on the schematic |
+| if_output_noise | at most 40 | 19.89 | mV | tt | chain_noisy | met on the schematic |
+| first_bit_margin | at least 100 | 369.3 | ns | ss_hot prf_dbm=-50 | chain | met on the schematic |
+| lo_leak | at most 20 | 4.413 | mV | ff_hot | lo_leak | met on the schematic |
 | prescaler_range_low | at least 15.9, at most 16.1 | 16 |  | tt | prescaler_range | met on the schematic |
 | prescaler_range_high | at least 15.9, at most 16.1 | 16 |  | ff_hot | prescaler_range | met on the schematic |
-| gain_nmos_on | at least 100 | 117.01 | uA | ff_cold | rf_noise | met on the schematic |
-| g_at_ref | at most 50 | 6.4064 | mV | ff_cold | rf_noise | met on the schematic |
-| g_burst | at most 50 | 24.784 | mV | ss_cold | mixer_conv | met on the schematic |
-| input_cap | at most 80 | 33.872 | fF | ss_hot | rf_input | met on the schematic |
-| input_match | at most -10 | -18.288 | dB | ss_hot | rf_input | met on the schematic |
-| detector_step | at least 2 | 2.5077 |  | ss_hot | envdet_step | met on the schematic |
-| slicer_tail | at least 0.15 | 0.26099 | V | ss_cold | slicer_op | met on the schematic |
-| if_gain_floor | at least 40 | 43.688 | dB | ss_cold | ifamp_ac | met on the schematic |
-| if_gain_ceiling | at most 47 | 46.369 | dB | ff_hot | ifamp_ac | met on the schematic |
+| gain_nmos_on | at least 100 | 143.79 | uA | ss_cold | rf_noise | met on the schematic |
+| g_at_ref | at most 50 | 2.0429 | mV | ss_hot | rf_noise | met on the schematic |
+| g_burst | at most 50 | 18.297 | mV | ss_cold | mixer_conv | met on the schematic |
+| startup_margin | at most 800 | 476.4 | ns | ss_hot | startup | met on the schematic |
+| mix_start_margin | at most 800 | 488.51 | ns | ss_hot | mix_start | met on the schematic |
+| mix_start_mismatch | at most 800 | 588.83 | ns | ss_hot sample 9 | mix_start | met on the schematic |
+| g_late | at most 20 | 13.165 | mV | ff_hot | mix_start | met on the schematic |
+| g_loop_phases | at least 45 | 50.831 | deg | ss_cold phase=0 | g_loop_fast | met on the schematic |
+| g_loop_gain | at least 10 | 504.71 |  | ff_hot | g_loop | met on the schematic |
+| g_loop_phases_gain | at least 10 | 559.78 |  | ff_hot phase=5 | g_loop_fast | met on the schematic |
+| rf_loop_gain | at least 5 | 15.859 |  | ff_hot | rf_stb | met on the schematic |
+| input_cap | at most 80 | 33.884 | fF | ss_hot | rf_input | met on the schematic |
+| input_match | at most -10 | -11.95 | dB | ss_cold | rf_input | met on the schematic |
+| detector_step | at least 2 | 2.4962 |  | ss_hot | envdet_step | met on the schematic |
+| slicer_tail | at least 0.15 | 0.22268 | V | ss_cold | envdet_step | met on the schematic |
+| detector_step_mismatch | at least 2 | 2.3062 |  | ss_hot sample 3 | envdet_step | met on the schematic |
+| slicer_hysteresis_low | at least 10 | 17.128 | mV | ff_cold sample 2 | envdet_step | met on the schematic |
+| slicer_hysteresis_high | at most 40 | 32.38 | mV | ss_cold sample 1 | envdet_step | met on the schematic |
+| if_gain_floor | at least 40 | 43.479 | dB | ss_cold | ifamp_ac | met on the schematic |
+| if_gain_ceiling | at most 47 | 46.878 | dB | ff_hot | ifamp_ac | met on the schematic |
 | search_top_2412 | at most 0 | 0 |  | tt | logic | met |
 | search_start_2418 | at most 0 | 0 |  | tt | logic | met |
 | search_top_2400 | at most 0 | 0 |  | tt | logic | met |
 
 The sensitivity is an estimate and is labelled so. It combines the gain stage's .noise figure, the front end's gain from a short transient and the IF amplifier's .noise, adds 3 dB for the image, and assumes a 12 dB detection SNR over the IF noise bandwidth. The mixer core's own noise is left out, because ngspice has no periodic noise analysis. The rows model_gain and flow_* are not measured yet, because the model's IF part and the OpenROAD flow are not built.
 
-The chain bench at each corner gave the figures below, equal in both CI runs described after the table. The bench times, search included, are from the first of them. The data delay is the largest delay of a data edge after the source edge that caused it.
+The chain bench at each corner gave the figures below in the same run. The data delay is the largest delay of a data edge after the source edge that caused it. The recovery is the time after which data stays low from the LO's start until the first '1', and the first bit's margin is how long before the first bit's hold window that was. The bench time includes the search.
 
-| Corner  | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Bench time (s) |
-|---------|---------------|------------|------------|-------------|-----------------|----------------|
-| tt      | 114           | 2413.2     | 0          | 1.378       | 92              | 1102           |
-| ss_cold | 454           | 2415.3     | 0          | 1.243       | 116             | 1010           |
-| ss_hot  | 397           | 2414.8     | 0          | 1.325       | 96              | 1045           |
-| ff_cold | 23            | 2421.7     | 0          | 1.418       | 67              | 1144           |
-| ff_hot  | 21            | 2420.3     | 0          | 1.546       | 62              | 1142           |
+| Corner | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Recovery (ns) | First bit margin (ns) | Bench time (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 114 | 2413.16 | 0 | 1.4894 | 99.7 | 643.4 | 556.6 | 1383 |
+| ss_cold | 454 | 2415.32 | 0 | 1.3093 | 105.6 | 812.9 | 387.1 | 1289 |
+| ss_hot | 397 | 2414.75 | 0 | 1.4067 | 107.8 | 830.7 | 369.3 | 1247 |
+| ff_cold | 23 | 2421.67 | 0 | 1.5712 | 82.6 | 478.6 | 721.4 | 1457 |
+| ff_hot | 21 | 2420.25 | 0 | 1.7192 | 75.2 | 487.1 | 712.9 | 1387 |
+| tt -55 | 114 | 2413.16 | 0 | 1.4870 | 102.0 | 643.4 | 556.6 | 1255 |
 
-The -55 dBm chain at tt took 1130 s and decoded with no error. The chain times above come from a whole CI run that had the machine to itself, which took 55.5 minutes of wall time. In that run the noisy chain (full pattern, 50 ps noise steps) took 1815 s, started last, and set the end of the run. The noisy chain now sends 0 1 0 0 with 100 ps noise steps and took 1216 s in the next CI run, which ended in SIGNOFF OPEN with the same rows met. That run took 57 minutes, but another chain transient shared the machine for its first half, so its wall time overstates a clean run. Both runs are above the 45 minutes that a CI run must stay under. The benches add up to about 350 CPU-minutes, so 8 cores need about 45 minutes even when perfectly packed.
+The runs at the crossed corners and under mismatch, with the misses that stand in `signoff/pending`, are in the note "limenrx corners, crossings and mismatch".
+
+### 2.1 CI time
+
+The last whole CI run (`.ci/run` in a clean clone, 8 cores, the machine to itself) took 47.4 minutes of wall time, above the 45 minutes that a CI run must stay under. signoff starts the runs in the order of the rows, so the five corner runs of the chain start first, and the -55 dBm chain (the last locked row) and the noisy chain (the first project row) start only when those five end, about 23 minutes in. They take 21 and 24 minutes, so the run is two chain transients long. The benches add up to about 303 CPU-minutes, against about 350 before the lo_sweep, start-up, mixer_conv and sensitivity records were cut and 200 aimed at. The chain's transient keeps its 20 ps step, because a 40 ps step moved the -55 dBm result (see the failure note on the chain time step).
+
+The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run) is listed below, with the whole bench over its corners, samples and parameters.
+
+| Bench | One run at tt (s) | Runs | All runs (CPU-min) |
+|---|---|---|---|
+| chain | 1383 | 6 | 133.7 |
+| lo_sweep | 472 | 5 | 37.5 |
+| mixer_conv | 303 | 5 | 25.4 |
+| startup | 297 | 5 | 24.2 |
+| chain_noisy | 1426 | 1 | 23.8 |
+| envdet_step | 18 | 55 | 18.0 |
+| lo_leak | 131 | 5 | 11.2 |
+| sens | 143 | 5 | 11.0 |
+| prescaler | 11 | 30 | 6.4 |
+| prescaler_range | 67 | 5 | 6.0 |
+| mix_start | 8 | 25 | 3.3 |
+| ifamp_offset | 0 | 150 | 1.6 |
+| g_loop_fast | 1 | 30 | 0.6 |
+| rf_noise | 3 | 5 | 0.2 |
+| rf_input | 1 | 5 | 0.1 |
+| rf_stb | 1 | 5 | 0.1 |
+| g_loop | 1 | 5 | 0.1 |
+| ifamp_noise | 1 | 5 | 0.1 |
+| logic | 3 | 1 | 0.1 |
+| ifamp_ac | 1 | 5 | 0.0 |
+| all | | 358 | 303 |
 
 ## 3 Commands
 
