@@ -121,6 +121,6 @@ The self-bias bypass adds about 0.5 fF to the input capacitance. With the same b
 
 The IF output is 3.1 to 5.3 mV peak against the 8 to 12 mV of the gain plan. The gain stage gives 5 to 7 dB at 2.44 GHz, because more gain with the same Cgd lowers the input resistance below what the match needs. The transconductor reaches about -15 dB from its gate with 150 ohm loads. A higher IF load or more stack current would close the gap, and both change the plan's noise and current budgets.
 
-The mixer draws about 250 uA at tt against a 160 uA budget, of which about 90 uA feed the replica, the local P bias and the servo.
+The mixer draws 241 uA at tt (217 to 266 uA over the corners, mixer_conv in the CI run, schematic) against a 160 uA budget, of which about 90 uA feed the replica, the local P bias and the servo.
 
 mix_start and rf_noise are the mixer benches with a mismatch run (section 2). The whole-receiver chain under mismatch (make chain_mismatch, three samples at ss_cold) decoded no '1' in two samples with the one-finger replica and has not been rerun with the eight-finger one.
