@@ -105,7 +105,7 @@ The runs at the crossed corners and under mismatch, with the misses that stand i
 
 ### 2.1 CI time
 
-The last whole CI run (`.ci/run` in a clean clone, 8 cores, the machine to itself) took 47.4 minutes of wall time, above the 45 minutes that a CI run must stay under. signoff starts the runs in the order of the rows, so the five corner runs of the chain start first, and the -55 dBm chain (the last locked row) and the noisy chain (the first project row) start only when those five end, about 23 minutes in. They take 21 and 24 minutes, so the run is two chain transients long. The benches add up to about 303 CPU-minutes, against about 350 before the lo_sweep, start-up, mixer_conv and sensitivity records were cut and 200 aimed at. The chain's transient keeps its 20 ps step, because a 40 ps step moved the -55 dBm result (see the failure note on the chain time step).
+The last whole CI run (`.ci/run` in a clean clone, 8 cores, the machine to itself) took 47.4 minutes of wall time, above the 45 minutes that a CI run must stay under. signoff starts the runs in the order of the rows, so the five corner runs of the chain start first, and the -55 dBm chain (the last locked row) and the noisy chain (the first project row) start only when those five end, about 23 minutes in. They take 21 and 24 minutes, so the run is two chain transients long. The benches add up to about 303 CPU-minutes, against about 350 before the lo_sweep, start-up, mixer_conv and sensitivity records were cut and 200 aimed at. The chain's transient keeps its 20 ps step, because a 40 ps step moved the -55 dBm result (see the failure note on the chain time step). The sensitivity estimate's front-end transient now reads its four IF periods from 100 ns in place of 200 ns, which moved the front-end gain at tt from 7.42 to 7.40 dB, left the estimate at -67.9 dBm and cut the bench from 203 s to 150 s (sens, one run each before and after, schematic mixer, extracted IF amplifier).
 
 The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run) is listed below, with the whole bench over its corners, samples and parameters.
 
