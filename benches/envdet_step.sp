@@ -46,7 +46,9 @@ xprobe vdd 0 env_probe env_ref data_probe pb_slc slicer
 .control
 set num_threads=1
 save vdd env env_ref data env_probe data_probe xslicer.tail
-tran 0.2n 3.5u
+* A 1 ns cap gives 40 points a tone period. Against a 0.2 ns cap every figure
+* at tt moved by less than 0.6% and the run took a third of the time.
+tran 1n 3.5u
 
 let step = v(env) - v(env_ref)
 meas tran quiet avg step from=0.6u to=0.95u
