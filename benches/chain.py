@@ -25,7 +25,7 @@ from scripts.waveform import noise_sigma, window_rms  # noqa: E402
 PATTERN   = [0, 1, 0, 1, 1, 0]
 NOISY     = [0, 1, 0, 0]
 BIT_NS    = 500.0
-START_NS  = 1000.0
+START_NS  = 900.0
 EDGE_NS   = 10.0
 HOLD_NS   = 200.0
 SOURCE_R  = 50.0
@@ -91,6 +91,20 @@ def simulate_code(folder, code):
     return figures["f_mhz"]
 
 
+def blocker_source(blocker_dbm, offset_mhz, f_lo_mhz, pattern):
+    """Second carrier offset_mhz from the LO, on during the '0' bits only, in
+    series with the wanted one. With no blocker the source is a short."""
+    if blocker_dbm is None:
+        return "Vblocker blocker port 0"
+    frequency = (f_lo_mhz + offset_mhz) * 1e6
+    gate = envelope_pwl([1 - bit for bit in pattern])
+    return "\n".join([
+        f"Vblocker_env blocker_env 0 PWL({gate})",
+        f"Bblocker blocker port V = {source_peak(blocker_dbm):.6g} * v(blocker_env)"
+        f" * sin(2 * 3.141592653589793 * {frequency:.8g} * time)",
+    ])
+
+
 def noise_source(noise_figure_db):
     """Port noise for a receiver of the given noise figure, as seeded trrandom
     in series with the 50 ohm source (its own resistor is silent in transient)."""
@@ -107,6 +121,10 @@ def main():
                         help="add seeded port noise for this receiver noise figure")
     parser.add_argument("--code", type=int, default=None,
                         help="skip the search and listen at this code (design use only)")
+    parser.add_argument("--blocker-dbm", type=float, default=None,
+                        help="add a second carrier at this power during the '0' bits")
+    parser.add_argument("--blocker-offset-mhz", type=float, default=12.8,
+                        help="the second carrier's offset from the searched LO")
     arguments = parser.parse_args()
     began = time.time()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -144,6 +162,7 @@ def main():
         "START":    f"{START_NS:.0f}n",
         "STOP":     f"{stop_ns:.0f}n",
         "NOISE":    noise_source(arguments.noise_figure_db),
+        "BLOCKER":  blocker_source(arguments.blocker_dbm, arguments.blocker_offset_mhz, table[code], pattern),
         "KICK":     KICK.format(prefix="xrx.", vdd=float(os.environ["SIGNOFF_VDD"])),
         "SAVE":     "v(xrx.out_p) v(xrx.out_n)" if arguments.noise_figure_db is not None else "",
         "WRITE_OUTPUTS": ("wrdata outputs.txt v(xrx.out_p) v(xrx.out_n)"
@@ -180,9 +199,13 @@ def main():
     worst = [delay for delay in rising + falling if delay is not None]
     if worst and len(worst) == len(rising) + len(falling):
         print(f"data_delay_ns = {max(worst) * 1e9:.1f}")
-    if arguments.noise_figure_db is not None:
+    if arguments.blocker_dbm is not None:
+        print(f"blocker_dbm = {arguments.blocker_dbm:.1f}")
+        print(f"blocker_mhz = {table[code] + arguments.blocker_offset_mhz:.2f}")
+    if arguments.noise_figure_db is not None or arguments.blocker_dbm is not None:
         zeros = [error for bit, error in zip(pattern, errors) if bit == 0]
         print(f"zero_errors = {sum(zeros)}")
+    if arguments.noise_figure_db is not None:
         # The last '0' bit, from the hold point on. Before the pattern the IF
         # amplifier is still recovering from the LO start, which is no noise.
         outputs = read_wrdata(chain / "outputs.txt", columns=4)

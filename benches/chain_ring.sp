@@ -34,8 +34,12 @@ __KICK__
 
 .control
 set num_threads=1
+option klu
 save v(lo_div)
-tran 10p 64n 0 10p
+
+* Rise 3 after 12 ns comes by 44 ns down to 1.5 GHz, below the first code that
+* the search tries at the slowest corner, and a later edge fails the measure.
+tran 10p 48n 0 10p
 meas tran t_first when v(lo_div)=__HALF__ rise=1 td=12n
 meas tran t_last  when v(lo_div)=__HALF__ rise=3 td=12n
 let f_mhz = 16 * 2 / (t_last - t_first) / 1e6

@@ -24,7 +24,8 @@ Ibias  vdd   ibias 10u
 Venv   envelope 0 PWL(__ENVELOPE__)
 Brf    open     0 V = __VS_PEAK__ * v(envelope) * sin(2 * 3.141592653589793 * 2.44e9 * time)
 __NOISE__
-Rport  noisy    port 50
+Rport  noisy    blocker 50
+__BLOCKER__
 xmatch port     rf_in 0 board_match
 
 * ------------------------------------------------------------------------------
@@ -38,6 +39,7 @@ __KICK__
 
 .control
 set num_threads=1
+option klu
 save v(data) vdd#branch __SAVE__
 tran 20p __STOP__ 0 20p
 meas tran idd avg vdd#branch from=__START__ to=__STOP__
