@@ -6,11 +6,13 @@ CONFIG  ?= signoff/limenrx.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
+MODEL    = model/model_parameters.sv model/lo_model.sv model/mixer_model.sv model/ifamp_model.sv \
+           model/envdet_model.sv model/slicer_model.sv model/rx_model.sv
 
 BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
-          sens logic
+          sens model logic
 
 .PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature $(BENCHES)
 
@@ -56,6 +58,8 @@ build:
 	mkdir -p build/rtl
 	iverilog -g2012 -s search_tb -o build/rtl/search.vvp rtl/lo_cal.sv model/lo_model.sv benches/search_tb.sv
 	iverilog -g2012 -s reset_tb -o build/rtl/reset.vvp rtl/lo_cal.sv benches/reset_tb.sv
+	iverilog -g2012 -s model_rx_tb -o build/rtl/model_rx.vvp $(MODEL) benches/model_rx_tb.sv
+	iverilog -g2012 -s model_if_tb -o build/rtl/model_if.vvp $(MODEL) benches/model_if_tb.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/lo_cal.sv; synth -top lo_cal; check -assert"
 
 layout:
