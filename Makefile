@@ -14,7 +14,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
           sens model logic
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature $(BENCHES)
+.PHONY: all build layout check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch lo_drift_temperature $(BENCHES)
 
 all: check
 
@@ -41,6 +41,9 @@ crossings:
 
 chain_mismatch:
 	$(SIM) chain --corner ss_cold --at prf_dbm=-50 --samples 3 -j 4 --out build/chain_mismatch
+
+chain_strong:
+	$(SIM) chain --corner tt --at prf_dbm=-20 -j 1 --out build/chain_strong
 
 lo_sweep_mismatch:
 	$(SIM) lo_sweep --corner ss_cold,ff_cold --samples 5 -j 2 --out build/signoff/lo_sweep_mismatch
