@@ -26,6 +26,8 @@ module lo_cal #(
 
     logic        lo_half;
     logic        lo_quarter;
+    logic        half_clock;
+    logic        quarter_clock;
     logic        enable;
     logic [1:0]  enable_sync;
     logic        enable_seen;
@@ -36,12 +38,22 @@ module lo_cal #(
         if (!rst_n) lo_half <= 1'b0;
         else        lo_half <= ~lo_half;
 
-    always_ff @(posedge lo_half or negedge rst_n)
+    always_ff @(posedge half_clock or negedge rst_n)
         if (!rst_n) lo_quarter <= 1'b0;
         else        lo_quarter <= ~lo_quarter;
 
+    // The flow places its generated clocks on these kit buffers, because the
+    // clock tree builder fails on a clock defined at a divider's own output.
+`ifdef LO_CAL_KIT_CELLS
+    sky130_fd_sc_hd__clkbuf_2 half_buffer    (.A(lo_half),    .X(half_clock));
+    sky130_fd_sc_hd__clkbuf_2 quarter_buffer (.A(lo_quarter), .X(quarter_clock));
+`else
+    assign half_clock    = lo_half;
+    assign quarter_clock = lo_quarter;
+`endif
+
     // gated counter
-    always_ff @(posedge lo_quarter or negedge rst_n)
+    always_ff @(posedge quarter_clock or negedge rst_n)
         if (!rst_n) begin
             enable_sync <= 2'b00;
             enable_seen <= 1'b0;
