@@ -10,9 +10,10 @@ SIM      = signoff sim $(CONFIG)
 BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
-          sens logic
+          sens logic flow
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature $(BENCHES)
+.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature \
+        flow_picture $(BENCHES)
 
 all: check
 
@@ -47,6 +48,13 @@ lo_sweep_mismatch:
 lo_drift_temperature:
 	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
 	    --out build/signoff/lo_drift_temperature_$(CORNER)
+
+# The routed logic's picture in doc/, from a flow run of its own
+FLOW_GDS = build/flow/spec/flow/tt/orfs/results/sky130hd/lo_cal/base/6_final.gds
+
+flow_picture:
+	$(SIM) flow --corner tt --out build/flow
+	$(PYTHON_EXE) layout/lo_cal_png.py $(FLOW_GDS) doc/lo_cal_layout.png
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

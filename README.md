@@ -149,6 +149,8 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
 
+`make flow` takes lo_cal through the kit's stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners, up to the routed GDS, and leaves out the flow's `make lvs`, which fails as installed.
+
 ## 4 Sign-off
 
 `signoff` is the project's sign-off tool and is needed to run the benches. It supplies the corner's models, temperature, supply and seed, runs every bench at the typical, slow and fast corners, and holds each figure to the limits in `signoff/limenrx.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`, which CI prints with the reason and the best figure of each open row.
