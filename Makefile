@@ -13,7 +13,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           sens logic flow
 
 .PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature \
-        flow_picture $(BENCHES)
+        lo_tables flow_picture $(BENCHES)
 
 all: check
 
@@ -48,6 +48,11 @@ lo_sweep_mismatch:
 lo_drift_temperature:
 	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
 	    --out build/signoff/lo_drift_temperature_$(CORNER)
+
+# Each corner's f(code) table for the logic bench, written into model/lo_tables
+lo_tables:
+	$(SIM) lo_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/lo_tables
+	$(PYTHON) scripts/lo_tables.py build/lo_tables model/lo_tables
 
 # The routed logic's picture in doc/, from a flow run of its own
 FLOW_GDS = build/flow/spec/flow/tt/orfs/results/sky130hd/lo_cal/base/6_final.gds
