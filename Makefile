@@ -12,9 +12,10 @@ MODEL    = model/model_parameters.sv model/lo_model.sv model/mixer_model.sv mode
 BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
-          sens model logic
+          sens model logic flow
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch lo_drift_temperature $(BENCHES)
+.PHONY: all build layout check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch \
+        lo_drift_temperature lo_tables flow_picture $(BENCHES)
 
 all: check
 
@@ -52,6 +53,18 @@ lo_sweep_mismatch:
 lo_drift_temperature:
 	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
 	    --out build/signoff/lo_drift_temperature_$(CORNER)
+
+# Each corner's f(code) table for the logic bench, written into model/lo_tables
+lo_tables:
+	$(SIM) lo_sweep --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/lo_tables
+	$(PYTHON) scripts/lo_tables.py build/lo_tables model/lo_tables
+
+# The routed logic's picture in doc/, from a flow run of its own
+FLOW_GDS = build/flow/spec/flow/tt/orfs/results/sky130hd/lo_cal/base/6_final.gds
+
+flow_picture:
+	$(SIM) flow --corner tt --out build/flow
+	$(PYTHON_EXE) layout/lo_cal_png.py $(FLOW_GDS) doc/lo_cal_layout.png
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off
