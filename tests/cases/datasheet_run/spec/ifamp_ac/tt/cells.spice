@@ -1,0 +1,3 @@
+* The cells of bench ifamp_ac
+* ifamp, extracted by Magic
+* bias

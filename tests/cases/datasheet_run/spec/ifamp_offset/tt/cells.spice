@@ -1,0 +1,2 @@
+* The cells of bench ifamp_offset
+* ifamp, extracted by Magic

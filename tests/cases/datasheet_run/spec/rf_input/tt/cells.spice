@@ -1,0 +1,3 @@
+* The cells of bench rf_input
+* bias
+* mixer
