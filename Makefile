@@ -12,7 +12,8 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
           sens logic
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature $(BENCHES)
+.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature \
+        plots_sim plots datasheet $(BENCHES)
 
 all: check
 
@@ -47,6 +48,30 @@ lo_sweep_mismatch:
 lo_drift_temperature:
 	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
 	    --out build/signoff/lo_drift_temperature_$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Datasheet curves and electrical table, outside CI
+# ------------------------------------------------------------------------------
+
+PLOTS   = signoff sim benches/plots.toml
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+RUN    ?= build/signoff/limenrx
+
+plots_sim: layout
+	$(PLOTS) ifamp_curve --corner $(CORNERS) -j 2 --out build/plots/ifamp
+	$(SIM) lo_sweep --corner tt,ss_cold -j 2 --out build/plots/lo_a
+	$(SIM) lo_sweep --corner ss_hot,ff_cold -j 2 --out build/plots/lo_b
+	$(SIM) lo_sweep --corner ff_hot --out build/plots/lo_c
+	$(PLOTS) chain_waves --corner tt --out build/plots/chain
+
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
+
+# LABEL names the run in words, for example LABEL="the CI run of commit 1a2b3c4"
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(RUN) --label "$(LABEL)"
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off
