@@ -46,7 +46,7 @@ def main():
     stop_ns = chain.START_NS + len(chain.PATTERN) * chain.BIT_NS + 20.0
     measures = "\n".join(
         f"meas tran i_{block} avg {meter} from={chain.START_NS:.0f}n to={stop_ns:.0f}n\n"
-        f"let idd_{block}_ua = -i_{block} * 1e6\n"
+        f"let idd_{block}_ua = i_{block} * 1e6\n"
         f'echo "idd_{block}_ua = $&idd_{block}_ua"'
         for block, meter in zip(blocks, meters))
     values = chain.common_values(run)

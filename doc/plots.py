@@ -67,7 +67,7 @@ def plot_ifamp(folders, out):
 def plot_lo(folders, out):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
-    upper.axhspan(2405, 2425, color="0.8", lw=0)
+    upper.axhspan(2405, 2425, color="0.75", lw=0, label="2405 to 2425 MHz")
     lower.axhline(20, color="0.4", lw=0.8, ls="--")
     codes = np.arange(512)
     for corner in CORNERS:
@@ -75,8 +75,7 @@ def plot_lo(folders, out):
         upper.plot(codes, frequency, color=COLORS[corner], lw=1.0, label=corner)
         lower.plot(codes[1:] - 0.5, np.diff(frequency), color=COLORS[corner], lw=0.6)
     upper.set_ylabel("f_LO (MHz)")
-    upper.legend(fontsize=8, ncol=5, loc="upper left", frameon=False)
-    upper.text(300, 2470, "2405 to 2425 MHz", fontsize=8, color="0.3")
+    upper.legend(fontsize=8, ncol=3, loc="upper left", frameon=False)
     lower.set_ylabel("Step (MHz)")
     lower.set_xlabel("code")
     lower.set_xlim(0, 511)

@@ -1,0 +1,227 @@
+# limenrx 2.44 GHz OOK command receiver
+
+## 1 Description
+
+limenrx is an on-off-keyed command receiver for 2.44 GHz on SKY130. It decodes 2 Mb/s OOK from a -50 dBm carrier at its 50 ohm antenna port and draws about 1.5 mA from a 1.62 to 1.98 V supply over 0 to 70 C. It is an uncertain-IF receiver. A free-running ring oscillator is set about 25 MHz below the carrier by a digital search against a 16 MHz reference clock, and a 5 to 50 MHz IF amplifier passes whatever IF results. Each of the five IF stages splits its tail current source into two halves joined by a MIM capacitor. This puts a zero at DC in every stage, so stage offsets are not amplified down the chain and no die needs trim.
+
+The analog blocks are transistor-level ngspice subcircuits on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The IF amplifier is drawn, and every figure of a bench that contains it comes from its extracted layout. The other analog blocks are schematics with junction areas and estimated wire loads. The search logic (lo_cal) is synthesisable SystemVerilog.
+
+The main figures are listed below. A row name refers to the electrical characteristics of section 6, and its figure comes from the last whole sign-off run, recorded in the results of the README.
+
+| Parameter                       | Value                                      | Source                                   |
+|---------------------------------|--------------------------------------------|------------------------------------------|
+| Carrier                         | 2.44 GHz                                   |                                          |
+| Data                            | OOK, 2 Mb/s                                |                                          |
+| Input level decoded             | -50 dBm at every corner, -55 dBm at tt     | chain_decode, chain_decode_55            |
+| Supply                          | 1.62 to 1.98 V                             |                                          |
+| Temperature                     | 0 to 70 C                                  |                                          |
+| Supply current while receiving  | 1.49 mA at tt                              | supply_current                           |
+| IF gain from 5 to 50 MHz        | 42.0 dB or more                            | if_gain                                  |
+| Noise figure of the RF gain stage | 4.14 dB or less                          | rf_noise_figure                          |
+| LO window after the search      | 2405 to 2425 MHz                           | lo_window                                |
+| Search time                     | 0.66 ms at a 16 MHz reference              | section 4                                |
+| Supply window after the search  | 6.2 mV up and 7.9 mV down at the worst corner | section 8                             |
+
+## 2 Ports
+
+The receiver consists of the analog top (rx) and the search logic (lo_cal). Their ports are listed below. CMOS levels are on vdd.
+
+| Port            | Block  | Direction | Level                                         | Function                                                  |
+|-----------------|--------|-----------|-----------------------------------------------|-----------------------------------------------------------|
+| vdd             | rx     | supply    | 1.62 to 1.98 V                                | supply of every analog block                              |
+| vss             | rx     | supply    | 0 V                                           | ground                                                    |
+| rf_in           | rx     | input     | -50 dBm or more at the 50 ohm port            | gain stage input through the board match, DC-blocked on chip by 1.25 pF |
+| ibias           | rx     | input     | 10 uA into the pin                            | reference current that starts the constant-gm bias        |
+| c8 to c0        | rx     | input     | CMOS                                          | LO code from lo_cal, c8 is the MSB                        |
+| data            | rx     | output    | CMOS                                          | high while the carrier is on                              |
+| lo_div          | rx     | output    | CMOS, f_LO / 16 (151 MHz at 2415 MHz)         | prescaled LO to lo_cal                                    |
+| clk_ref         | lo_cal | input     | 16 MHz                                        | reference clock of the count                              |
+| rst_n           | lo_cal | input     | asserted low, asynchronous                    | reset                                                     |
+| start           | lo_cal | input     | sampled on clk_ref                            | starts a search from the idle or done state               |
+| lo_div          | lo_cal | input     | from rx                                       | counted LO                                                |
+| code[8:0]       | lo_cal | output    | to c8 to c0                                   | trial code during the search, kept code after it          |
+| cal_done        | lo_cal | output    | asserted high                                 | the search has ended                                      |
+| cal_fail        | lo_cal | output    | asserted high, valid with cal_done            | the kept code counts outside 2405 to 2425 MHz             |
+| count_mhz[12:0] | lo_cal | output    | binary                                        | last count, f_LO in MHz                                   |
+
+## 3 Block diagram
+
+The signal path and the LO path are shown below.
+
+```
+ rf_in 50 ohm ─ L match, loaded Q 15 (board) ─► mixer ─if_p/if_n─► ifamp ─► envdet ─env/env_ref─► slicer ─► data
+                                                  ▲ lo_p/lo_n       5 stages, split tails
+                                                  │
+ c8..c0 ◄── code[8:0] ──────────────────────── ring ─► prescaler ÷16 ─► lo_div ─► lo_cal ◄── clk_ref 16 MHz, start
+                                                                                    └─► code[8:0], cal_done, cal_fail
+ ibias 10 uA ─► bias (constant-gm) ─► every analog block
+```
+
+The mixer is a complementary RF gain stage stacked on a single-balanced mixer, with a servo that holds the node between them. The ring is a three-stage pseudo-differential oscillator tuned by two res_high_po arrays on one 9-bit code. The prescaler contains four true-single-phase-clock divide-by-2 stages. The IF amplifier has five resistively loaded NMOS pairs with split tails, the envelope detector is a source-coupled full-wave detector with a replica that sets env_ref, and the slicer is a continuous-time comparator with hysteresis.
+
+## 4 Operating procedure
+
+A search must precede every listen. The ring is free-running, so its frequency follows the supply and the temperature after the search (section 8), and the IF leaves the pass band after a change of a few millivolts or a few degrees.
+
+The sequence is as follows:
+1. After power-up (section 5), start is asserted for one clk_ref cycle. start is read in the idle and done states, so it must fall before the search ends, or a new search begins at once.
+2. lo_cal measures ten codes. Each measurement settles the ring for 16 reference cycles, counts lo_div divided by 4 for 1024 cycles (64 us), so that the count is f_LO in MHz, and waits 8 cycles before it reads the count. The first nine measurements are a successive approximation against a count of 2415, and the tenth measures the next code up. The nearer of the two is kept. The search therefore takes 10,491 reference cycles, or 0.66 ms at 16 MHz.
+3. cal_done is asserted with the kept code on code[8:0]. data is valid only after cal_done, because the trial codes move the LO across the whole tuning range.
+4. The receiver listens. A listen must end, and a new search must be run, before the supply or the temperature has moved by the windows of section 8.
+
+cal_fail is asserted with cal_done when the count of the kept code lies outside 2405 to 2425 MHz. The ring then cannot reach the LO window at the die's supply and temperature, and the IF of a 2.44 GHz carrier lies outside 15 to 35 MHz. The kept code is still applied, but reception is not specified. The search can be repeated, and a part that keeps failing must be treated as failed. At every locked corner the ring covers the window with steps of at most 16.1 MHz (lo_window and lo_step in section 6).
+
+## 5 Start-up
+
+The supply and the 10 uA bias current must rise within 3 us. The bias reference, the ring and the mixer's node g are then ready within 476 ns of the supply reaching 90% at the worst corner (startup row, section 6, 100 ns ramp). With a slower ramp node g is late: it is ready 0.53 us after the supply reaches 90% with a 3 us ramp, and 2.3 us after it with a 10 us ramp (mix_start at ss_hot with the ramp set by `--at ramp`, schematic, design review S1). A supply dip re-arms the start-up phases of the mixer servo or disturbs them, and no bench covers a dip.
+
+The mixer servo runs two timed start-up phases. It is faster than its final loop until the settling phase ends, 6.1 to 9.0 us after the supply (mix_start, schematic, in section 2 of the note "Current-reused mixer"). Both phases end long before the first search ends, so start can be asserted as soon as rst_n is released after the supply is up.
+
+In the chain bench the LO starts at 0 ns at the searched code, and data is not valid while the IF amplifier's high-pass poles settle with its output limiting. data recovers 479 to 831 ns after the LO starts (chain, every corner, ifamp extracted, in the last whole sign-off run). In use the LO runs through the whole search before the receiver listens, and the kept code is the last trial code or the code below it. The receiver's response to that last code change has not been simulated.
+
+## 6 Electrical characteristics
+
+The receiver is signed off at the five corners listed below. Slow devices are paired with a low supply and high res_high_po and MIM values, and fast devices with a high supply and low ones. The crossed corners and their misses are recorded in the note "limenrx corners, crossings and mismatch".
+
+| Corner  | Process | Supply (V) | Temperature (C) | res_high_po and MIM |
+|---------|---------|------------|-----------------|---------------------|
+| tt      | tt      | 1.80       | 27              | typical             |
+| ss_cold | ss      | 1.62       | 0               | high                |
+| ss_hot  | ss      | 1.62       | 70              | high                |
+| ff_cold | ff      | 1.98       | 0               | low                 |
+| ff_hot  | ff      | 1.98       | 70              | low                 |
+
+The tables of this section are generated by `make datasheet`, which runs `scripts/datasheet_table.py` on a sign-off run's `spec/table.md` and `spec/values.csv`, and are not edited by hand. Worst is the value with the least margin to the limit over every corner, mismatch sample and parameter that the run holds, and Corner names where it occurred. Typical is the worst value at tt with nominal devices, and is blank for a row that is run only under mismatch. View names the netlist. ifamp extracted means the IF amplifier's extracted layout with the other blocks as schematics, schematic means schematics only, and RTL and model means the logic in Icarus against the model's LO part. A row marked stretch is printed and gates nothing.
+
+<!-- electrical table begin: generated by scripts/datasheet_table.py, edit that script -->
+
+The tables below are generated by `scripts/datasheet_table.py` from `spec/table.md` and `spec/values.csv` in `build/sim_table`, written by `signoff sim signoff/limenrx.toml ifamp_ac rf_input ifamp_offset logic --corner tt,ss_cold`. They hold the 11 rows of that run.
+
+The specification's rows are listed below.
+
+| Row | Parameter | Limit | Worst | Typical | Unit | Corner | View | Bench | Status |
+|-----|-----------|-------|-------|---------|------|--------|------|-------|--------|
+| if_gain | Least differential gain of the IF amplifier from 5 to 50 MHz | at least 40 | 42.011 | 44.064 | dB | ss_cold | ifamp extracted | ifamp_ac | met |
+| if_offset | Magnitude of the IF amplifier's differential output offset, fixed-seed mismatch, no trim | at most 40 | 12.05 |  | mV | ss_cold sample 16 | ifamp extracted | ifamp_offset | met |
+| logic_failures | Failed checks of the self-checking logic bench around the model | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+| logic_reset | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+
+The project's own rows, added where the design review found a case that the specification's rows miss, are listed below.
+
+| Row | Parameter | Limit | Worst | Typical | Unit | Corner | View | Bench | Status |
+|-----|-----------|-------|-------|---------|------|--------|------|-------|--------|
+| input_cap | Mixer input capacitance at rf_in at 2.44 GHz | at most 80 | 33.827 | 33.143 | fF | ss_cold | ifamp extracted | rf_input | met |
+| input_match | S11 at the 50 ohm port through the board match at 2.44 GHz | at most -10 | -11.95 | -12.531 | dB | ss_cold | ifamp extracted | rf_input | met |
+| if_gain_floor | IF amplifier gain at 25 MHz, the low end of its spread over corners | at least 40 | 43.479 | 45.063 | dB | ss_cold | ifamp extracted | ifamp_ac | met |
+| if_gain_ceiling | IF amplifier gain at 25 MHz, at most 47 dB so the receiver's own noise stays below the limiting level | at most 47 | 45.063 | 45.063 | dB | tt | ifamp extracted | ifamp_ac | met |
+| search_top_2412 | A ring topping at 2412 MHz ends at code 511 with no cal_fail | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+| search_start_2418 | A ring starting at 2418 MHz ends at code 0 with no cal_fail | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+| search_top_2400 | A ring topping at 2400 MHz ends at code 511 with cal_fail | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+
+<!-- electrical table end -->
+
+## 7 Supply current by block
+
+The supply current of each block while the receiver decodes at tt is listed below with the architecture's budget. Each block was fed from vdd through its own 0 V source in the chain_waves bench, which runs the chain bench's search and deck at -50 dBm with those sources added, and each current is the mean from the start of the pattern to the end of the run (ifamp extracted, other blocks schematic, `make plots_sim`). The ring includes its LO buffers, and the IF amplifier and the detector carry the limited IF.
+
+| Block                          | Current (uA) | Budget (uA) |
+|--------------------------------|--------------|-------------|
+| bias                           | 107.2        | 60          |
+| mixer                          | 236.1        | 160         |
+| ring                           | 763.3        | 600         |
+| prescaler                      | 88.5         | 250         |
+| ifamp                          | 238.9        | 240         |
+| envdet                         | 27.6         | 30          |
+| slicer                         | 17.6         | 30          |
+| Sum of the blocks              | 1479.2       | 1370        |
+| Total from vdd                 | 1489.4       | 2000 (limit) |
+
+The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. It equals the chain's supply_current figure at tt (1.4894 mA) in the last whole sign-off run. The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own, so the total keeps about 25% of the 2.0 mA limit.
+
+## 8 LO drift and supply window
+
+The ring draws its tuning current from vdd through its arrays, so f_LO follows the supply and the temperature after the search. The figures below hold the ring at the code that lo_drift searched at each corner, loaded by the real mixer and prescaler. Pushing and the supply window come from lo_drift, which runs the ring at the corner's supply and 20 mV below and above it. The supply rise and fall are the supply changes after the search that move the IF (2440 MHz minus f_LO) to 5 MHz and to 50 MHz. The drift comes from `make lo_drift_temperature`, which holds the same code while the temperature is set 10 C below and above the corner's, and is the change of f_LO over those 20 C. These are the runs recorded in section 5.3 of the note "limenrx LO path", one `signoff sim` a corner on the schematic.
+
+| Corner  | Code | f_LO (MHz) | IF (MHz) | Pushing (MHz/mV) | Supply rise (mV) | Supply fall (mV) | Drift (MHz/C) |
+|---------|------|------------|----------|------------------|------------------|------------------|---------------|
+| tt      | 114  | 2413.2     | 26.8     | 2.10             | 10.4             | 11.0             | 0.76          |
+| ss_cold | 454  | 2415.3     | 24.7     | 3.17             | 6.2              | 7.9              | 1.53          |
+| ss_hot  | 397  | 2414.7     | 25.3     | 2.63             | 7.7              | 9.3              | 0.71          |
+| ff_cold | 22   | 2408.3     | 31.7     | 1.73             | 15.6             | 10.5             | 0.84          |
+| ff_hot  | 21   | 2420.2     | 19.8     | 1.53             | 9.7              | 19.7             | -0.06         |
+
+The supply must therefore stay within 6.2 mV above and 7.9 mV below its value during the search, at the worst corner (ss_cold). A rise moves the IF down towards 5 MHz, below which the split tails' high-pass poles cut the gain, and a fall moves it up past 50 MHz, above which the load poles cut it. The LO rises with temperature at every corner but ff_hot, where it is flat within 1.1 MHz from 60 to 80 C. At tt the IF of 26.8 MHz reaches 5 MHz after about 29 C of warming at 0.76 MHz/C, and at ss_cold after about 13 C at 1.53 MHz/C, in a straight-line extension of the drift. The project's goal of 10 mV each way is missed at ss_cold, ss_hot and ff_hot. A regulated ring supply would remove the pushing, and is the first step beyond the specification.
+
+## 9 Typical curves
+
+### 9.1 IF amplifier gain
+
+The IF amplifier's differential gain from the mixer's 150 ohm outputs to the detector is shown below at the five corners. The curves come from ifamp_curve, a copy of the ifamp_ac bench that writes the whole .ac sweep, run by `make plots_sim` on the extracted IF amplifier with the bias block and the detector as schematics. Its 25 MHz gain equals ifamp_ac's at every corner (43.48 to 46.88 dB).
+
+![IF amplifier gain at the five corners](ifamp_gain.png)
+
+*Figure 1. Differential gain of the IF amplifier against frequency at the five corners (ifamp_curve, signoff sim, ifamp extracted). The shaded band is 5 to 50 MHz and the dashed line is the 40 dB limit.*
+
+### 9.2 LO frequency against code
+
+The loaded ring's frequency at every code is shown below with the step between adjacent codes. The ring drives the gate loads of the mixer switches and the prescaler, and the code bits come from kit inverters. At every corner the sweep gave the same nearest code and largest step as section 5.1 of the note "limenrx LO path", for example code 114 and 12.04 MHz at tt.
+
+![LO frequency and step against code](lo_tuning.png)
+
+*Figure 2. f_LO against code and the step between adjacent codes at the five corners (lo_sweep, signoff sim one corner at a time, schematic). The band in the upper plot is 2405 to 2425 MHz and the dashed line in the lower plot is the 20 MHz step limit.*
+
+### 9.3 Receiver waveforms
+
+The whole receiver decoding 0 1011 0 from -50 dBm at tt is shown below. The LO starts at 0 ns at the searched code, and the pattern starts at 1000 ns, after the IF amplifier has recovered from the LO's start.
+
+![Receiver waveforms at tt](chain_waves.png)
+
+*Figure 3. The receiver decoding 0 1011 0 from -50 dBm at tt (chain_waves, signoff sim at tt, ifamp extracted, other blocks schematic). From the top, the panels show the peak voltage at the antenna port in 2 ns bins, the IF amplifier's differential output, the detector outputs env and env_ref, and data. The search kept code 114 (2413.2 MHz), and every bit decoded.*
+
+### 9.4 IF amplifier layout
+
+The drawn IF amplifier is shown below. It is 400.3 by 457.7 um, and its MIM capacitors take 64% of the area.
+
+![IF amplifier layout](ifamp_layout.png)
+
+*Figure 4. Layout of the IF amplifier drawn by `layout/ifamp.py` (diffusion, poly, li, met1, met2 and the MIM plates), as checked by `signoff run signoff/ifamp.toml` with no DRC violation and an LVS match.*
+
+## 10 Application circuit
+
+The antenna reaches rf_in through a lumped L match on the board, as shown below. The series inductor and the shunt capacitor resonate with the mixer's own input capacitance (about 34 fF, input_cap in section 6) at 2.44 GHz and transform the gain stage's input resistance of about 11 kohm to 50 ohm with a loaded Q of 15. On chip, a 1.25 pF MIM capacitor blocks DC at rf_in, so the inductor does not tie the gain stage's gate to the antenna.
+
+```
+                 L 48.66 nH (Q 30)
+ antenna 50 ohm ───────/\/\/\──────────┬───────► rf_in
+                                       │
+                                    C 54.6 fF (Q 100)
+                                       │
+                                      vss
+```
+
+The parts and the other connections are listed below. Every RF bench and the chain use exactly these parts, with the loss of each part at 2.44 GHz as a series resistor (`benches/board_match.spice`).
+
+| Part or connection | Value                         | Loss at 2.44 GHz                          |
+|--------------------|-------------------------------|-------------------------------------------|
+| Series inductor    | 48.66 nH, 0402 wire-wound     | Q 30, 24.9 ohm in series (746 ohm of reactance) |
+| Shunt capacitor    | 54.6 fF, C0G, rf_in to vss    | Q 100, 11.9 ohm in series (1194 ohm of reactance) |
+| ibias              | 10 uA into the pin from vdd   |                                           |
+| clk_ref            | 16 MHz, CMOS                  |                                           |
+| c8 to c0           | from lo_cal's code[8:0]       |                                           |
+| lo_div             | to lo_cal's lo_div            |                                           |
+
+With these parts the match gives S11 of -12 dB or better and a noise figure of about 4.1 dB at the worst corner (input_match and rf_noise_figure in section 6). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
+
+## 11 Limitations
+
+The receiver has the limitations below. The open items among them also stand in the project's pending list.
+- The LO is free-running. After the search it moves 1.5 to 3.2 MHz per mV of supply and up to 1.5 MHz per C, so the receiver keeps the carrier in its IF band only within the supply and temperature windows of section 8, and a search must precede every listen.
+- The single-balanced mixer has no image rejection, and the IF amplifier passes 5 to 50 MHz. Any carrier 5 to 50 MHz above or below the LO is received, so a 2.4 GHz radio nearby can make '0' bits read '1' (design review, R20).
+- Only the IF amplifier is drawn. The mixer, ring, prescaler, detector, slicer and bias are schematics with estimated wire loads, and the search logic has not been through the OpenROAD flow, so it has no timing or routing figures yet.
+- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -66.2 dBm at the worst corner against the stretch target of -70 dBm (sensitivity_estimate in section 6).
+- On transistors the chain decodes the pattern 0 1011 0 once at each corner. No transistor run gives a bit error rate.
+- At two crossed corners the IF gain leaves its limits. It falls to 39.73 dB at sf, 0 C, 1.62 V against at least 40 dB, and reaches 48.25 dB at 25 MHz at fs, 70 C, 1.98 V against at most 47 dB (make crossings, extracted), because the tail currents of stages 2 to 5 follow the supply.
+- Under fixed-seed mismatch the ring's step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples, against 20 MHz (make lo_sweep_mismatch, schematic).
+- In an earlier chain run under mismatch at ss_cold, two of three samples decoded no '1' (make chain_mismatch, extracted IF amplifier). The mixer's transconductor replica has been widened since, and the chain under mismatch has not been run again.
+- The supply must rise within 3 us, and a supply dip can disturb the mixer servo's start-up phases (section 5).
+- The bias draws 107 uA, the mixer 236 uA and the ring 763 uA at tt, against budgets of 60, 160 and 600 uA (section 7). The total stays within the 2.0 mA limit.
