@@ -229,13 +229,14 @@ def collect(run, config_rows):
 
 
 def render_rows(records):
-    lines = ["| Row | Parameter | Limit | Worst | Typical | Unit | Corner | View | Bench | Status |",
-             "|-----|-----------|-------|-------|---------|------|--------|------|-------|--------|"]
-    for record in records:
-        about = record["about"][:1].upper() + record["about"][1:]
-        lines.append(f"| {record['name']} | {about} | {record['limit']} | {number(record['worst'])} | "
-                     f"{number(record['typical'])} | {record['unit']} | {record['where']} | "
-                     f"{record['view']} | {record['bench']} | {record['status']} |")
+    header = ["Row", "Parameter", "Limit", "Worst", "Typical", "Unit", "Corner", "View", "Bench", "Status"]
+    rows = [[record["name"], record["about"][:1].upper() + record["about"][1:], record["limit"],
+             number(record["worst"]), number(record["typical"]), record["unit"], record["where"],
+             record["view"], record["bench"], record["status"]] for record in records]
+    widths = [max(len(row[column]) for row in [header] + rows) for column in range(len(header))]
+    lines = ["| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |"
+             for row in [header] + rows]
+    lines.insert(1, "|" + "|".join("-" * (width + 2) for width in widths) + "|")
     return lines
 
 

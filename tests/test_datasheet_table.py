@@ -95,14 +95,15 @@ def test_main_rewrites_only_the_marked_section(tmp_path):
     main([str(RUN), "--label", "a case run", "--config", "datasheet_config.toml", "--root", str(CASES),
           "--datasheet", str(datasheet)])
     text = datasheet.read_text()
+    rows = {" ".join(line.split()) for line in text.splitlines()}
     assert text.startswith("# Sheet\n\nText before.\n\n" + BEGIN)
     assert text.endswith(END + "\n\nText after.\n")
     assert "old table" not in text
     assert "| if_gain | Least differential gain of the IF amplifier from 5 to 50 MHz | at least 40 | " \
-           "42.011 | 44.064 | dB | ss_cold | ifamp extracted | ifamp_ac | met |" in text
-    assert "| input_cap | Input_cap | at most 80 | 81.5 | 33.1 | fF | ss_cold | schematic | rf_input | missed |" in text
-    assert "| model_gain | Model's IF gain less the transistors' | at most 1 |  |  | dB |  |  | model | " \
-           "not measured |" in text
+           "42.011 | 44.064 | dB | ss_cold | ifamp extracted | ifamp_ac | met |" in rows
+    assert "| input_cap | Input_cap | at most 80 | 81.5 | 33.1 | fF | ss_cold | schematic | rf_input | missed |" in rows
+    assert "| model_gain | Model's IF gain less the transistors' | at most 1 | | | dB | | | model | " \
+           "not measured |" in rows
 
 
 # ------------------------------------------------------------------------------

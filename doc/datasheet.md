@@ -6,43 +6,43 @@ limenrx is an on-off-keyed command receiver for 2.44 GHz on SKY130. It decodes 2
 
 The analog blocks are transistor-level ngspice subcircuits on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The IF amplifier is drawn, and every figure of a bench that contains it comes from its extracted layout. The other analog blocks are schematics with junction areas and estimated wire loads. The search logic (lo_cal) is synthesisable SystemVerilog.
 
-The main figures are listed below. A row name refers to the electrical characteristics of section 6, and its figure comes from the last whole sign-off run, recorded in the results of the README.
+The main figures are listed below. A row name refers to the electrical characteristics of section 6, and its figure comes from the last whole sign-off run, recorded in section 2 of the README.
 
-| Parameter                       | Value                                      | Source                                   |
-|---------------------------------|--------------------------------------------|------------------------------------------|
-| Carrier                         | 2.44 GHz                                   |                                          |
-| Data                            | OOK, 2 Mb/s                                |                                          |
-| Input level decoded             | -50 dBm at every corner, -55 dBm at tt     | chain_decode, chain_decode_55            |
-| Supply                          | 1.62 to 1.98 V                             |                                          |
-| Temperature                     | 0 to 70 C                                  |                                          |
-| Supply current while receiving  | 1.49 mA at tt                              | supply_current                           |
-| IF gain from 5 to 50 MHz        | 42.0 dB or more                            | if_gain                                  |
-| Noise figure of the RF gain stage | 4.14 dB or less                          | rf_noise_figure                          |
-| LO window after the search      | 2405 to 2425 MHz                           | lo_window                                |
-| Search time                     | 0.66 ms at a 16 MHz reference              | section 4                                |
-| Supply window after the search  | 6.2 mV up and 7.9 mV down at the worst corner | section 8                             |
+| Parameter                         | Value                                         | Source                        |
+|-----------------------------------|-----------------------------------------------|-------------------------------|
+| Carrier                           | 2.44 GHz                                      |                               |
+| Data                              | OOK, 2 Mb/s                                   |                               |
+| Input level decoded               | -50 dBm at every corner, -55 dBm at tt        | chain_decode, chain_decode_55 |
+| Supply                            | 1.62 to 1.98 V                                |                               |
+| Temperature                       | 0 to 70 C                                     |                               |
+| Supply current while receiving    | 1.49 mA at tt                                 | supply_current                |
+| IF gain from 5 to 50 MHz          | 42.0 dB or more                               | if_gain                       |
+| Noise figure of the RF gain stage | 4.14 dB or less                               | rf_noise_figure               |
+| LO window after the search        | 2405 to 2425 MHz                              | lo_window                     |
+| Search time                       | 0.66 ms at a 16 MHz reference                 | section 4                     |
+| Supply window after the search    | 6.2 mV up and 7.9 mV down at the worst corner | section 8                     |
 
 ## 2 Ports
 
 The receiver consists of the analog top (rx) and the search logic (lo_cal). Their ports are listed below. CMOS levels are on vdd.
 
-| Port            | Block  | Direction | Level                                         | Function                                                  |
-|-----------------|--------|-----------|-----------------------------------------------|-----------------------------------------------------------|
-| vdd             | rx     | supply    | 1.62 to 1.98 V                                | supply of every analog block                              |
-| vss             | rx     | supply    | 0 V                                           | ground                                                    |
-| rf_in           | rx     | input     | -50 dBm or more at the 50 ohm port            | gain stage input through the board match, DC-blocked on chip by 1.25 pF |
-| ibias           | rx     | input     | 10 uA into the pin                            | reference current that starts the constant-gm bias        |
-| c8 to c0        | rx     | input     | CMOS                                          | LO code from lo_cal, c8 is the MSB                        |
-| data            | rx     | output    | CMOS                                          | high while the carrier is on                              |
-| lo_div          | rx     | output    | CMOS, f_LO / 16 (151 MHz at 2415 MHz)         | prescaled LO to lo_cal                                    |
-| clk_ref         | lo_cal | input     | 16 MHz                                        | reference clock of the count                              |
-| rst_n           | lo_cal | input     | asserted low, asynchronous                    | reset                                                     |
-| start           | lo_cal | input     | sampled on clk_ref                            | starts a search from the idle or done state               |
-| lo_div          | lo_cal | input     | from rx                                       | counted LO                                                |
-| code[8:0]       | lo_cal | output    | to c8 to c0                                   | trial code during the search, kept code after it          |
-| cal_done        | lo_cal | output    | asserted high                                 | the search has ended                                      |
-| cal_fail        | lo_cal | output    | asserted high, valid with cal_done            | the kept code counts outside 2405 to 2425 MHz             |
-| count_mhz[12:0] | lo_cal | output    | binary                                        | last count, f_LO in MHz                                   |
+| Port            | Block  | Direction | Level                                 | Function                                                                |
+|-----------------|--------|-----------|---------------------------------------|-------------------------------------------------------------------------|
+| vdd             | rx     | supply    | 1.62 to 1.98 V                        | supply of every analog block                                            |
+| vss             | rx     | supply    | 0 V                                   | ground                                                                  |
+| rf_in           | rx     | input     | -50 dBm or more at the 50 ohm port    | gain stage input through the board match, DC-blocked on chip by 1.25 pF |
+| ibias           | rx     | input     | 10 uA into the pin                    | reference current that starts the constant-gm bias                      |
+| c8 to c0        | rx     | input     | CMOS                                  | LO code from lo_cal, c8 is the MSB                                      |
+| data            | rx     | output    | CMOS                                  | high while the carrier is on                                            |
+| lo_div          | rx     | output    | CMOS, f_LO / 16 (151 MHz at 2415 MHz) | prescaled LO to lo_cal                                                  |
+| clk_ref         | lo_cal | input     | 16 MHz                                | reference clock of the count                                            |
+| rst_n           | lo_cal | input     | asserted low, asynchronous            | reset                                                                   |
+| start           | lo_cal | input     | sampled on clk_ref                    | starts a search from the idle or done state                             |
+| lo_div          | lo_cal | input     | from rx                               | counted LO                                                              |
+| code[8:0]       | lo_cal | output    | to c8 to c0                           | trial code during the search, kept code after it                        |
+| cal_done        | lo_cal | output    | asserted high                         | the search has ended                                                    |
+| cal_fail        | lo_cal | output    | asserted high, valid with cal_done    | the kept code counts outside 2405 to 2425 MHz                           |
+| count_mhz[12:0] | lo_cal | output    | binary                                | last count, f_LO in MHz                                                 |
 
 ## 3 Block diagram
 
@@ -99,24 +99,24 @@ The tables below are generated by `scripts/datasheet_table.py` from `spec/table.
 
 The specification's rows are listed below.
 
-| Row | Parameter | Limit | Worst | Typical | Unit | Corner | View | Bench | Status |
-|-----|-----------|-------|-------|---------|------|--------|------|-------|--------|
-| if_gain | Least differential gain of the IF amplifier from 5 to 50 MHz | at least 40 | 42.011 | 44.064 | dB | ss_cold | ifamp extracted | ifamp_ac | met |
-| if_offset | Magnitude of the IF amplifier's differential output offset, fixed-seed mismatch, no trim | at most 40 | 12.05 |  | mV | ss_cold sample 16 | ifamp extracted | ifamp_offset | met |
-| logic_failures | Failed checks of the self-checking logic bench around the model | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
-| logic_reset | Outputs unknown after reset in the Icarus reset test | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+| Row            | Parameter                                                                                | Limit       | Worst  | Typical | Unit | Corner            | View            | Bench        | Status |
+|----------------|------------------------------------------------------------------------------------------|-------------|--------|---------|------|-------------------|-----------------|--------------|--------|
+| if_gain        | Least differential gain of the IF amplifier from 5 to 50 MHz                             | at least 40 | 42.011 | 44.064  | dB   | ss_cold           | ifamp extracted | ifamp_ac     | met    |
+| if_offset      | Magnitude of the IF amplifier's differential output offset, fixed-seed mismatch, no trim | at most 40  | 12.05  |         | mV   | ss_cold sample 16 | ifamp extracted | ifamp_offset | met    |
+| logic_failures | Failed checks of the self-checking logic bench around the model                          | at most 0   | 0      | 0       |      | tt                | RTL and model   | logic        | met    |
+| logic_reset    | Outputs unknown after reset in the Icarus reset test                                     | at most 0   | 0      | 0       |      | tt                | RTL and model   | logic        | met    |
 
 The project's own rows, added where the design review found a case that the specification's rows miss, are listed below.
 
-| Row | Parameter | Limit | Worst | Typical | Unit | Corner | View | Bench | Status |
-|-----|-----------|-------|-------|---------|------|--------|------|-------|--------|
-| input_cap | Mixer input capacitance at rf_in at 2.44 GHz | at most 80 | 33.827 | 33.143 | fF | ss_cold | ifamp extracted | rf_input | met |
-| input_match | S11 at the 50 ohm port through the board match at 2.44 GHz | at most -10 | -11.95 | -12.531 | dB | ss_cold | ifamp extracted | rf_input | met |
-| if_gain_floor | IF amplifier gain at 25 MHz, the low end of its spread over corners | at least 40 | 43.479 | 45.063 | dB | ss_cold | ifamp extracted | ifamp_ac | met |
-| if_gain_ceiling | IF amplifier gain at 25 MHz, at most 47 dB so the receiver's own noise stays below the limiting level | at most 47 | 45.063 | 45.063 | dB | tt | ifamp extracted | ifamp_ac | met |
-| search_top_2412 | A ring topping at 2412 MHz ends at code 511 with no cal_fail | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
-| search_start_2418 | A ring starting at 2418 MHz ends at code 0 with no cal_fail | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
-| search_top_2400 | A ring topping at 2400 MHz ends at code 511 with cal_fail | at most 0 | 0 | 0 |  | tt | RTL and model | logic | met |
+| Row               | Parameter                                                                                             | Limit       | Worst  | Typical | Unit | Corner  | View            | Bench    | Status |
+|-------------------|-------------------------------------------------------------------------------------------------------|-------------|--------|---------|------|---------|-----------------|----------|--------|
+| input_cap         | Mixer input capacitance at rf_in at 2.44 GHz                                                          | at most 80  | 33.827 | 33.143  | fF   | ss_cold | ifamp extracted | rf_input | met    |
+| input_match       | S11 at the 50 ohm port through the board match at 2.44 GHz                                            | at most -10 | -11.95 | -12.531 | dB   | ss_cold | ifamp extracted | rf_input | met    |
+| if_gain_floor     | IF amplifier gain at 25 MHz, the low end of its spread over corners                                   | at least 40 | 43.479 | 45.063  | dB   | ss_cold | ifamp extracted | ifamp_ac | met    |
+| if_gain_ceiling   | IF amplifier gain at 25 MHz, at most 47 dB so the receiver's own noise stays below the limiting level | at most 47  | 45.063 | 45.063  | dB   | tt      | ifamp extracted | ifamp_ac | met    |
+| search_top_2412   | A ring topping at 2412 MHz ends at code 511 with no cal_fail                                          | at most 0   | 0      | 0       |      | tt      | RTL and model   | logic    | met    |
+| search_start_2418 | A ring starting at 2418 MHz ends at code 0 with no cal_fail                                           | at most 0   | 0      | 0       |      | tt      | RTL and model   | logic    | met    |
+| search_top_2400   | A ring topping at 2400 MHz ends at code 511 with cal_fail                                             | at most 0   | 0      | 0       |      | tt      | RTL and model   | logic    | met    |
 
 <!-- electrical table end -->
 
@@ -124,17 +124,17 @@ The project's own rows, added where the design review found a case that the spec
 
 The supply current of each block while the receiver decodes at tt is listed below with the architecture's budget. Each block was fed from vdd through its own 0 V source in the chain_waves bench, which runs the chain bench's search and deck at -50 dBm with those sources added, and each current is the mean from the start of the pattern to the end of the run (ifamp extracted, other blocks schematic, `make plots_sim`). The ring includes its LO buffers, and the IF amplifier and the detector carry the limited IF.
 
-| Block                          | Current (uA) | Budget (uA) |
-|--------------------------------|--------------|-------------|
-| bias                           | 107.2        | 60          |
-| mixer                          | 236.1        | 160         |
-| ring                           | 763.3        | 600         |
-| prescaler                      | 88.5         | 250         |
-| ifamp                          | 238.9        | 240         |
-| envdet                         | 27.6         | 30          |
-| slicer                         | 17.6         | 30          |
-| Sum of the blocks              | 1479.2       | 1370        |
-| Total from vdd                 | 1489.4       | 2000 (limit) |
+| Block             | Current (uA) | Budget (uA)  |
+|-------------------|--------------|--------------|
+| bias              | 107.2        | 60           |
+| mixer             | 236.1        | 160          |
+| ring              | 763.3        | 600          |
+| prescaler         | 88.5         | 250          |
+| ifamp             | 238.9        | 240          |
+| envdet            | 27.6         | 30           |
+| slicer            | 17.6         | 30           |
+| Sum of the blocks | 1479.2       | 1370         |
+| Total from vdd    | 1489.4       | 2000 (limit) |
 
 The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. It equals the chain's supply_current figure at tt (1.4894 mA) in the last whole sign-off run. The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own, so the total keeps about 25% of the 2.0 mA limit.
 
@@ -188,7 +188,7 @@ The drawn IF amplifier is shown below. It is 400.3 by 457.7 um, and its MIM capa
 
 ## 10 Application circuit
 
-The antenna reaches rf_in through a lumped L match on the board, as shown below. The series inductor and the shunt capacitor resonate with the mixer's own input capacitance (about 34 fF, input_cap in section 6) at 2.44 GHz and transform the gain stage's input resistance of about 11 kohm to 50 ohm with a loaded Q of 15. On chip, a 1.25 pF MIM capacitor blocks DC at rf_in, so the inductor does not tie the gain stage's gate to the antenna.
+The antenna reaches rf_in through a lumped L match on the board, as shown below. The series inductor and the shunt capacitor resonate with the mixer's own input capacitance (about 34 fF, input_cap) at 2.44 GHz and transform the gain stage's input resistance of about 11 kohm to 50 ohm with a loaded Q of 15. On chip, a 1.25 pF MIM capacitor blocks DC at rf_in, so the inductor does not tie the gain stage's gate to the antenna.
 
 ```
                  L 48.66 nH (Q 30)
@@ -201,16 +201,16 @@ The antenna reaches rf_in through a lumped L match on the board, as shown below.
 
 The parts and the other connections are listed below. Every RF bench and the chain use exactly these parts, with the loss of each part at 2.44 GHz as a series resistor (`benches/board_match.spice`).
 
-| Part or connection | Value                         | Loss at 2.44 GHz                          |
-|--------------------|-------------------------------|-------------------------------------------|
-| Series inductor    | 48.66 nH, 0402 wire-wound     | Q 30, 24.9 ohm in series (746 ohm of reactance) |
-| Shunt capacitor    | 54.6 fF, C0G, rf_in to vss    | Q 100, 11.9 ohm in series (1194 ohm of reactance) |
-| ibias              | 10 uA into the pin from vdd   |                                           |
-| clk_ref            | 16 MHz, CMOS                  |                                           |
-| c8 to c0           | from lo_cal's code[8:0]       |                                           |
-| lo_div             | to lo_cal's lo_div            |                                           |
+| Part or connection | Value                       | Loss at 2.44 GHz                                  |
+|--------------------|-----------------------------|---------------------------------------------------|
+| Series inductor    | 48.66 nH, 0402 wire-wound   | Q 30, 24.9 ohm in series (746 ohm of reactance)   |
+| Shunt capacitor    | 54.6 fF, C0G, rf_in to vss  | Q 100, 11.9 ohm in series (1194 ohm of reactance) |
+| ibias              | 10 uA into the pin from vdd |                                                   |
+| clk_ref            | 16 MHz, CMOS                |                                                   |
+| c8 to c0           | from lo_cal's code[8:0]     |                                                   |
+| lo_div             | to lo_cal's lo_div          |                                                   |
 
-With these parts the match gives S11 of -12 dB or better and a noise figure of about 4.1 dB at the worst corner (input_match and rf_noise_figure in section 6). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
+With these parts the match gives S11 of -11.95 dB or better and a noise figure of 4.14 dB or less over the corners (input_match and rf_noise_figure, last whole sign-off run). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
 
 ## 11 Limitations
 
@@ -218,7 +218,7 @@ The receiver has the limitations below. The open items among them also stand in 
 - The LO is free-running. After the search it moves 1.5 to 3.2 MHz per mV of supply and up to 1.5 MHz per C, so the receiver keeps the carrier in its IF band only within the supply and temperature windows of section 8, and a search must precede every listen.
 - The single-balanced mixer has no image rejection, and the IF amplifier passes 5 to 50 MHz. Any carrier 5 to 50 MHz above or below the LO is received, so a 2.4 GHz radio nearby can make '0' bits read '1' (design review, R20).
 - Only the IF amplifier is drawn. The mixer, ring, prescaler, detector, slicer and bias are schematics with estimated wire loads, and the search logic has not been through the OpenROAD flow, so it has no timing or routing figures yet.
-- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -66.2 dBm at the worst corner against the stretch target of -70 dBm (sensitivity_estimate in section 6).
+- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -66.2 dBm at the worst corner against the stretch target of -70 dBm (sensitivity_estimate, last whole sign-off run).
 - On transistors the chain decodes the pattern 0 1011 0 once at each corner. No transistor run gives a bit error rate.
 - At two crossed corners the IF gain leaves its limits. It falls to 39.73 dB at sf, 0 C, 1.62 V against at least 40 dB, and reaches 48.25 dB at 25 MHz at fs, 70 C, 1.98 V against at most 47 dB (make crossings, extracted), because the tail currents of stages 2 to 5 follow the supply.
 - Under fixed-seed mismatch the ring's step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples, against 20 MHz (make lo_sweep_mismatch, schematic).
