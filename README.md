@@ -175,9 +175,9 @@ The receiver's datasheet is [doc/datasheet.md](doc/datasheet.md). The state of e
 | Block | Schematic | Schematic simulation | Layout | DRC | LVS | Extracted simulation | Model |
 |---|---|---|---|---|---|---|---|
 | mixer | `circuits/mixer.spice` | CI run: rf_input, rf_noise, rf_stb, g_loop, g_loop_fast, mixer_conv, mix_start, startup, lo_leak, sens, chain | not drawn | not drawn | not drawn | not drawn | not built |
-| ring | `circuits/ring.spice` | CI run: lo_sweep, lo_leak, prescaler_range, startup, chain; lo_drift by `signoff sim`, in section 5.3 of the LO note | not drawn | not drawn | not drawn | not drawn | LO part of `model/lo_model.sv`, a table of f(code), used by the CI run's logic and the chain's search |
+| ring | `circuits/ring.spice` | CI run: lo_sweep, lo_leak, prescaler_range, startup, chain; lo_drift by `signoff sim`, in section 5.3 of the note "limenrx LO path" | not drawn | not drawn | not drawn | not drawn | LO part of `model/lo_model.sv`, a table of f(code), used by the CI run's logic and the chain's search |
 | prescaler | `circuits/prescaler.spice` | CI run: prescaler, prescaler_range, lo_sweep, lo_leak, startup, chain | not drawn | not drawn | not drawn | not drawn | in the LO part of `model/lo_model.sv` as a divide by 16 |
-| ifamp | `circuits/ifamp.spice` | `signoff sim --schematic` of ifamp_ac, ifamp_noise and ifamp_offset, in section 5 of the IF amplifier layout note | `layout/ifamp.py` | CI run of `signoff/ifamp.toml`: no violation in KLayout or Magic | same run: 44 devices and 8 ports match | CI run: ifamp_ac, ifamp_noise, ifamp_offset, envdet_step, the mixer benches as its load, lo_leak, startup, sens, chain, chain_noisy; ifamp_gain25 in the CI run of `signoff/ifamp.toml` | not built |
+| ifamp | `circuits/ifamp.spice` | `signoff sim --schematic` of ifamp_ac, ifamp_noise and ifamp_offset, in section 5 of the note "IF amplifier layout" | `layout/ifamp.py` | CI run of `signoff/ifamp.toml`: no violation in KLayout or Magic | same run: 44 devices and 8 ports match | CI run: ifamp_ac, ifamp_noise, ifamp_offset, envdet_step, the mixer benches as its load, lo_leak, startup, sens, chain, chain_noisy; ifamp_gain25 in the CI run of `signoff/ifamp.toml` | not built |
 | envdet | `circuits/envdet.spice` | CI run: envdet_step, and as the load in the IF amplifier's and the mixer's benches, lo_leak, startup, sens, chain | not drawn | not drawn | not drawn | not drawn | not built |
 | slicer | `circuits/slicer.spice` | CI run: envdet_step, startup, chain; slicer_op and slicer_delay by `make crossings` | not drawn | not drawn | not drawn | not drawn | not built |
 | bias | `circuits/bias.spice` | CI run: every analog bench but lo_sweep, prescaler and prescaler_range; bias_op and bias_startup by `make crossings` | not drawn | not drawn | not drawn | not drawn | not built |
