@@ -168,7 +168,7 @@ The loaded ring's frequency at every code is shown below with the step between a
 
 ![LO frequency and step against code](lo_tuning.png)
 
-*Figure 2. f_LO against code and the step between adjacent codes at the five corners (lo_sweep, signoff sim one corner at a time, schematic). The band in the upper plot is 2405 to 2425 MHz and the dashed line in the lower plot is the 20 MHz step limit.*
+*Figure 2. f_LO against code and the step between adjacent codes at the five corners (lo_sweep, `signoff sim` of up to two corners a run, schematic). The band in the upper plot is 2405 to 2425 MHz and the dashed line in the lower plot is the 20 MHz step limit.*
 
 ### 9.3 Receiver waveforms
 
