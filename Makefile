@@ -15,7 +15,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           sens model logic flow
 
 .PHONY: all build layout check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch \
-        lo_drift_temperature lo_tables flow_picture $(BENCHES)
+        lo_drift_temperature lo_tables flow_picture plots_sim plots datasheet $(BENCHES)
 
 all: check
 
@@ -65,6 +65,30 @@ FLOW_GDS = build/flow/spec/flow/tt/orfs/results/sky130hd/lo_cal/base/6_final.gds
 flow_picture:
 	$(SIM) flow --corner tt --out build/flow
 	$(PYTHON_EXE) layout/lo_cal_png.py $(FLOW_GDS) doc/lo_cal_layout.png
+
+# ------------------------------------------------------------------------------
+# Datasheet curves and electrical table, outside CI
+# ------------------------------------------------------------------------------
+
+PLOTS   = signoff sim benches/plots.toml
+CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
+RUN    ?= build/signoff/limenrx
+
+plots_sim: layout
+	$(PLOTS) ifamp_curve --corner $(CORNERS) -j 2 --out build/plots/ifamp
+	$(SIM) lo_sweep --corner tt,ss_cold -j 2 --out build/plots/lo_a
+	$(SIM) lo_sweep --corner ss_hot,ff_cold -j 2 --out build/plots/lo_b
+	$(SIM) lo_sweep --corner ff_hot --out build/plots/lo_c
+	$(PLOTS) chain_waves --corner tt --out build/plots/chain
+
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null \
+	    || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
+
+# LABEL names the run in words, for example LABEL="the CI run of commit 1a2b3c4"
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(RUN) --label "$(LABEL)"
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off
