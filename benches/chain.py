@@ -91,6 +91,37 @@ def simulate_code(folder, code):
     return figures["f_mhz"]
 
 
+def search_code(folder):
+    """The logic's search in Icarus, each code it asks for simulated on the
+    loaded ring. Returns the kept code, its count, cal_fail and the table."""
+    search = icarus_runner(folder, ROOT)
+    counter = iter(range(MAX_CODES + 1))
+    result, table = replay(search, lambda code: simulate_code(folder / f"code_{next(counter)}", code),
+                           limit=MAX_CODES)
+    _, code, count, cal_fail, _ = result
+    return code, count, cal_fail, table
+
+
+def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
+                blocker_dbm=None, blocker_offset_mhz=12.8, save="", write=""):
+    """Template values of the receiver deck, and its stop time in ns."""
+    (folder / "code.spice").write_text(code_drivers(code) + "\n")
+    stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
+    values = common_values(folder)
+    values.update({
+        "VS_PEAK":  f"{source_peak(prf_dbm):.6g}",
+        "ENVELOPE": envelope_pwl(pattern),
+        "START":    f"{START_NS:.0f}n",
+        "STOP":     f"{stop_ns:.0f}n",
+        "NOISE":    noise_source(noise_figure_db),
+        "BLOCKER":  blocker_source(blocker_dbm, blocker_offset_mhz, f_lo_mhz, pattern),
+        "KICK":     KICK.format(prefix="xrx.", vdd=float(os.environ["SIGNOFF_VDD"])),
+        "SAVE":     save,
+        "WRITE_OUTPUTS": write,
+    })
+    return values, stop_ns
+
+
 def blocker_source(blocker_dbm, offset_mhz, f_lo_mhz, pattern):
     """Second carrier offset_mhz from the LO, on during the '0' bits only, in
     series with the wanted one. With no blocker the source is a short."""
@@ -132,11 +163,7 @@ def main():
 
     # search against the model, codes simulated on demand
     if arguments.code is None:
-        search = icarus_runner(folder, ROOT)
-        counter = iter(range(MAX_CODES + 1))
-        result, table = replay(search, lambda code: simulate_code(folder / f"code_{next(counter)}", code),
-                               limit=MAX_CODES)
-        _, code, count, cal_fail, measurements = result
+        code, count, cal_fail, table = search_code(folder)
     else:
         code = arguments.code
         table = {code: simulate_code(folder / "code_0", code)}
@@ -153,21 +180,12 @@ def main():
     pattern = PATTERN if arguments.noise_figure_db is None else NOISY
     chain = folder / "chain"
     chain.mkdir(exist_ok=True)
-    (chain / "code.spice").write_text(code_drivers(code) + "\n")
-    stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
-    values = common_values(chain)
-    values.update({
-        "VS_PEAK":  f"{source_peak(prf_dbm):.6g}",
-        "ENVELOPE": envelope_pwl(pattern),
-        "START":    f"{START_NS:.0f}n",
-        "STOP":     f"{stop_ns:.0f}n",
-        "NOISE":    noise_source(arguments.noise_figure_db),
-        "BLOCKER":  blocker_source(arguments.blocker_dbm, arguments.blocker_offset_mhz, table[code], pattern),
-        "KICK":     KICK.format(prefix="xrx.", vdd=float(os.environ["SIGNOFF_VDD"])),
-        "SAVE":     "v(xrx.out_p) v(xrx.out_n)" if arguments.noise_figure_db is not None else "",
-        "WRITE_OUTPUTS": ("wrdata outputs.txt v(xrx.out_p) v(xrx.out_n)"
-                          if arguments.noise_figure_db is not None else ""),
-    })
+    noisy = arguments.noise_figure_db is not None
+    values, stop_ns = deck_values(
+        chain, code, table[code], prf_dbm, pattern, arguments.noise_figure_db,
+        arguments.blocker_dbm, arguments.blocker_offset_mhz,
+        save="v(xrx.out_p) v(xrx.out_n)" if noisy else "",
+        write="wrdata outputs.txt v(xrx.out_p) v(xrx.out_n)" if noisy else "")
     deck = fill_template(ROOT / "benches/chain_rx.sp", values)
     figures = parse_figures(run_ngspice(deck, chain, "chain"))
     for name in ("idd_ma", "vdd_v"):

@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import chain  # noqa: E402
 from scripts.bits import bit_errors  # noqa: E402
 from scripts.plot_data import metered_top  # noqa: E402
-from scripts.search import icarus_runner, replay  # noqa: E402
 from scripts.spice_io import fill_template, parse_figures, read_wrdata, run_ngspice  # noqa: E402
 
 WAVES = ["v(port)", "v(xrx.out_p)", "v(xrx.out_n)", "v(xrx.env)", "v(xrx.env_ref)", "v(data)"]
@@ -27,11 +26,7 @@ def main():
     prf_dbm = float(os.environ.get("SIGNOFF_PRF_DBM", "-50"))
 
     # search as in the chain bench
-    search = icarus_runner(folder, ROOT)
-    counter = iter(range(chain.MAX_CODES + 1))
-    result, table = replay(search, lambda code: chain.simulate_code(folder / f"code_{next(counter)}", code),
-                           limit=chain.MAX_CODES)
-    _, code, _, cal_fail, _ = result
+    code, _, cal_fail, table = chain.search_code(folder)
     print(f"code = {code}")
     print(f"cal_fail = {int(cal_fail)}")
     print(f"f_lo_mhz = {table[code]:.2f}")
@@ -39,7 +34,6 @@ def main():
     # receiver with metered blocks and extra saved nodes
     run = folder / "chain"
     run.mkdir(exist_ok=True)
-    (run / "code.spice").write_text(chain.code_drivers(code) + "\n")
     top, blocks = metered_top((ROOT / "circuits/rx.spice").read_text())
     (run / "rx_metered.spice").write_text(top)
     meters = [f"v.xrx.vmeter_{block}#branch" for block in blocks]
@@ -49,17 +43,9 @@ def main():
         f"let idd_{block}_ua = i_{block} * 1e6\n"
         f'echo "idd_{block}_ua = $&idd_{block}_ua"'
         for block, meter in zip(blocks, meters))
-    values = chain.common_values(run)
-    values.update({
-        "VS_PEAK":  f"{chain.source_peak(prf_dbm):.6g}",
-        "ENVELOPE": chain.envelope_pwl(chain.PATTERN),
-        "START":    f"{chain.START_NS:.0f}n",
-        "STOP":     f"{stop_ns:.0f}n",
-        "NOISE":    chain.noise_source(None),
-        "KICK":     chain.KICK.format(prefix="xrx.", vdd=float(os.environ["SIGNOFF_VDD"])),
-        "SAVE":     " ".join(WAVES[:-1] + meters),
-        "WRITE_OUTPUTS": measures + "\nwrdata waves.txt " + " ".join(WAVES),
-    })
+    values, _ = chain.deck_values(run, code, table[code], prf_dbm, chain.PATTERN,
+                                  save=" ".join(WAVES[:-1] + meters))
+    values["WRITE_OUTPUTS"] = measures + "\nwrdata waves.txt " + " ".join(WAVES)
     deck = fill_template(ROOT / "benches/chain_rx.sp", values)
     metered = deck.replace(f".include {ROOT}/circuits/rx.spice", f".include {run / 'rx_metered.spice'}")
     if metered == deck:
