@@ -2,7 +2,7 @@
 
 limenrx is a 2.44 GHz on-off-keyed command receiver for body-worn sensor chips on SKY130. It decodes 2 Mb/s OOK from a -50 dBm carrier with about 1.4 mA from a 1.62 to 1.98 V supply over 0 to 70 C. It is an uncertain-IF receiver. A free-running ring oscillator is set about 25 MHz below the carrier by a digital search against a 16 MHz reference, and a wide 5 to 50 MHz IF amplifier passes whatever IF results. Each of the five IF stages splits its tail current source into two halves joined by a MIM capacitor. That puts a zero at DC in every stage, so stage offsets are not amplified down the chain and no die needs trim.
 
-Every analog block is a hand-written ngspice subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The search logic is synthesisable SystemVerilog, and a real-number SystemVerilog model stands in for the ring during the search.
+Every analog block is a hand-written ngspice subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The search logic is synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the receiver takes its parameters from block simulations at each corner, and its LO part stands in for the ring during the search.
 
 ## 1 Block diagram
 
@@ -30,6 +30,7 @@ The blocks, their files and their supply current at the typical corner are liste
 | rx        | `circuits/rx.spice`        | receiver top for the chain testbench (not a listed cell)               |
 | lo_cal    | `rtl/lo_cal.sv`            | LO count against clk_ref and successive-approximation code search      |
 | lo_model  | `model/lo_model.sv`        | ring and prescaler as a table of f(code), for the search               |
+| rx_model  | `model/rx_model.sv` and one module a block | real-number receiver model, its parameters fitted at each corner by the model bench (`doc/model.md`) |
 
 ## 2 Results
 
@@ -135,7 +136,7 @@ The CPU time of each bench at one corner (tt, one run each, from the run folders
 
 ## 3 Commands
 
-A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 3 with numpy and pytest, and the `signoff` command. The commands below run the main job, the tests and the LO characterisation that is too long for CI.
+A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
 
 | Command         | What it runs                                                                                     |
 |-----------------|--------------------------------------------------------------------------------------------------|
@@ -146,6 +147,11 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Python 
 | `make lo_drift_temperature CORNER=tt CODE=114 TEMPS=17,37` | lo_drift holding CODE while signoff sets each of TEMPS at CORNER |
 | `make chain_mismatch` | the chain with 3 fixed-seed mismatch samples at ss_cold, too long for CI, recorded in `doc/corners.md` |
 | `make crossings` | each block's short benches at the ten crossed corners of `benches/crossings.toml`, recorded in `doc/corners.md` |
+| `make chain_strong` | the chain at tt from -20 dBm, the strongest input of the datasheet |
+| `make lo_tables` | lo_sweep at the five corners, written into `model/lo_tables/` for the logic bench |
+| `make flow_picture` | the flow bench at tt, then `doc/lo_cal_layout.png` from its routed GDS |
+| `make plots_sim`, `make plots` | the runs behind the datasheet's curves, then the PNGs in `doc/` |
+| `make datasheet RUN=build/signoff/limenrx LABEL="..."` | the datasheet's electrical table from a whole sign-off run |
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
 
@@ -164,6 +170,7 @@ The folders are listed below.
 | `circuits/`      | one subcircuit a block                                                 |
 | `benches/`       | ngspice decks and the command benches' scripts                         |
 | `rtl/`, `model/` | search logic and the real-number model                                 |
+| `flow/`          | OpenROAD flow configuration and constraints of the search logic        |
 | `layout/`        | the IF amplifier's layout script and the script for its picture        |
 | `scripts/`       | measurement code                                                       |
 | `tests/`         | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
