@@ -100,12 +100,14 @@ The rows and make targets below draw fixed-seed mismatch. Rows run in every CI r
 | Detector step over trip                 | envdet_step (detector_step_mismatch)  | 10 at each of five corners | 2.31 at ss_hot             | 2 at least    | yes   |
 | Slicer hysteresis                       | envdet_step (slicer_hysteresis_low, _high) | 10 at each of five corners | 17.1 to 32.4 mV        | 10 to 40 mV   | yes   |
 | Node g ready (mix_start_mismatch)       | mix_start                             | 10 at ss_hot and ss_cold   | 728 ns at ss_hot           | 800 ns at most | yes  |
-| Node g ready, by hand                   | mix_start                             | 10 at ff_cold              | 1.9 us in 2 of 10 samples  | 800 ns at most | no   |
+| Node g ready, by hand                   | mix_start                             | 10 at ff_cold              | 418 ns                     | 800 ns at most | yes  |
 | Node g from vg_ref, by hand             | rf_noise                              | 10 at ff_cold              | 6.2 mV                     | 50 mV at most | yes   |
-| Gain NMOS current, by hand              | rf_noise                              | 10 at ff_cold              | 70 uA                      | 100 uA at least | no  |
-| Servo loop gain, by hand                | g_loop                                | 10 at ff_cold              | 488                        | 10 at least   | yes   |
+| Gain NMOS current, by hand              | rf_noise                              | 10 at ff_cold              | 111 uA                     | 100 uA at least | yes |
+| Servo loop gain, by hand                | g_loop                                | 10 at ff_cold              | 490                        | 10 at least   | yes   |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ss_cold               | 19.1 MHz                   | 20 MHz at most | yes  |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ff_cold               | 34.4 MHz in 4 of 5 samples | 20 MHz at most | no   |
-| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 3 at ss_cold               | 3 bits in 2 of 3 samples   | 0             | no, before the replica change |
+| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 3 at ss_cold               | 3 bits in 2 of 3 samples   | 0             | no    |
 
-The IF, detector and slicer figures come from runs on the extracted IF amplifier with the other blocks as schematics. The mixer figures come from the schematic after the servo change recorded in the design review table (S2 and S5). The misses are listed in `signoff/pending` with their figures. The LO step misses at the carries into bits 5 and 6, where a bit 5 leg of 0.35 um res_high_po must match the sum of the five legs below it, and the gain NMOS current spreads because the transconductor copies a single replica finger.
+The IF, detector and slicer figures come from runs on the extracted IF amplifier with the other blocks as schematics. The mixer figures come from the schematic after the servo change recorded in the design review table (S2 and S5). The misses are listed in `signoff/pending` with their figures. The LO step misses at the carries into bits 5 and 6, where a bit 5 leg of 0.35 um res_high_po must match the sum of the five legs below it. The ff_cold rows by hand (mix_start, rf_noise and g_loop with 10 samples each, `signoff sim ... --corner ff_cold --samples 10`) were run again with the eight-finger transconductor replica and now hold. Before it, the gain NMOS current fell to 70 uA and node g took 1.9 us in 2 of 10 samples.
+
+The chain under mismatch (`make chain_mismatch`, run again with the eight-finger replica and the pattern from 900 ns) still decodes no '1' in samples 1 and 3 at ss_cold (bit error mask 22, the three '1' bits), while sample 2 and the nominal run decode every bit. Every sample draws 1.221 to 1.226 mA against 1.309 mA nominal, and the search keeps codes 441 to 460 (2414.5 to 2415.4 MHz). Short benches with three samples at ss_cold hold (gain NMOS current 130 to 157 uA and node g within 6.4 mV of vg_ref in rf_noise, servo loop gain 795 or more in g_loop, IF gain 40.2 dB or more in ifamp_ac, detector step 2.38 times the trip or more in envdet_step), so the cause lies in the chain's own run and has not been found yet. The draws of a sample differ between benches, because each bench holds other devices.
