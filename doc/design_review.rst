@@ -205,8 +205,9 @@ failing case.
        ss_cold, because the IF amplifier limits for about 0.8 us after the
        LO starts, and failed in a mismatch sample.
      - Major
-     - The pattern starts at 1000 ns, and the chain prints the recovery time
-       and the first bit's margin.
+     - The pattern starts at 900 ns, and the chain prints the recovery time
+       and the first bit's margin (287 ns at ss_cold, the least of the
+       last runs).
      - ``first_bit_margin`` (chain, every corner, at least 100 ns) and the
        chain's mismatch make target
 
