@@ -14,7 +14,8 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
           sens model logic
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature $(BENCHES)
+.PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature \
+        ber calibration selectivity record_plots chain_blocker $(BENCHES)
 
 all: check
 
@@ -49,6 +50,42 @@ lo_sweep_mismatch:
 lo_drift_temperature:
 	LO_HOLD_CODE=$(CODE) $(SIM) lo_drift --corner $(CORNER) --at temp=$(TEMPS) -j 1 \
 	    --out build/signoff/lo_drift_temperature_$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Model records outside CI, recorded in doc/records.md
+# ------------------------------------------------------------------------------
+
+# Each corner's fitted parameters and f(code) table are kept in their run
+# folders and reused. Run with -j 2 to take two benches at a time.
+RECORDS        = build/records
+RECORD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+RECORD_RUNS    = $(RECORD_CORNERS:%=$(RECORDS)/model_%/done) $(RECORD_CORNERS:%=$(RECORDS)/lo_sweep_%/done)
+
+$(RECORDS)/model_%/done: | layout
+	$(SIM) model --corner $* --out $(RECORDS)/model_$*
+	touch $@
+
+$(RECORDS)/lo_sweep_%/done:
+	$(SIM) lo_sweep --corner $* --out $(RECORDS)/lo_sweep_$*
+	touch $@
+
+$(RECORDS)/match_response_%/done: | layout
+	signoff sim benches/records.toml match_response --corner $* --out $(RECORDS)/match_response_$*
+	touch $@
+
+calibration: $(RECORD_CORNERS:%=$(RECORDS)/lo_sweep_%/done)
+	$(PYTHON) scripts/model_records.py calibration --runs $(RECORDS)
+
+ber: $(RECORD_RUNS)
+	$(PYTHON) scripts/model_records.py ber --runs $(RECORDS)
+	$(PYTHON) scripts/record_plots.py ber
+
+selectivity: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done $(RECORDS)/match_response_tt/done
+	$(PYTHON) scripts/model_records.py selectivity --runs $(RECORDS)
+	$(PYTHON) scripts/record_plots.py selectivity
+
+record_plots:
+	$(PYTHON) scripts/record_plots.py
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

@@ -16,6 +16,7 @@ module search_tb;
     logic        cal_fail;
     logic [12:0] count_mhz;
     int          measurements = 0;
+    int          cycles       = 0;
 
     lo_cal dut (.clk_ref, .rst_n, .start, .lo_div, .code, .cal_done, .cal_fail, .count_mhz);
     lo_model ring (.code, .lo_div, .known);
@@ -48,7 +49,9 @@ module search_tb;
         // ten measurements of about 1050 reference cycles each
         repeat (20000) begin
             @(posedge clk_ref);
+            cycles++;
             if (cal_done) begin
+                $display("CYCLES %0d", cycles);
                 $display("DONE code=%0d count=%0d fail=%0d measurements=%0d", code, dut.kept_count, cal_fail, measurements);
                 $finish;
             end
