@@ -65,7 +65,7 @@ FLOW_GDS = build/flow/spec/flow/tt/orfs/results/sky130hd/lo_cal/base/6_final.gds
 
 flow_picture:
 	$(SIM) flow --corner tt --out build/flow
-	$(PYTHON_EXE) layout/lo_cal_png.py $(FLOW_GDS) doc/lo_cal_layout.png
+	$(PYTHON_EXE) layout/layout_png.py lo_cal $(FLOW_GDS) doc/lo_cal_layout.png
 
 # ------------------------------------------------------------------------------
 # Datasheet curves and electrical table, outside CI

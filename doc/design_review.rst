@@ -196,10 +196,14 @@ failing case.
    * - R20
      - Any carrier 5 to 50 MHz from the LO on either side reads as '1'.
      - Major
-     - None in the design. The datasheet will state the blocker level
-       against offset from the model, with one transistor point. Not built
-       yet, listed in the pending list with the datasheet.
-     - Selectivity curve (model) and one chain run with a second carrier
+     - None in the design. The datasheet states the level of a second
+       carrier that makes a '0' read '1' against its offset from the LO,
+       from the model at tt: -61 to -56 dBm from 2 to 80 MHz on either
+       side, because the limited IF response is flat well beyond 5 to
+       50 MHz.
+     - ``make selectivity`` (model, tt) and ``make chain_blocker``, the
+       chain at tt with a second carrier 12.8 MHz above the LO at -62 dBm
+       during the '0' bits
    * - R21
      - The chain's first '0' bit cleared its hold window by 22 ns at
        ss_cold, because the IF amplifier limits for about 0.8 us after the

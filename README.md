@@ -171,7 +171,7 @@ The folders are listed below.
 | `benches/`       | ngspice decks and the command benches' scripts                         |
 | `rtl/`, `model/` | search logic and the real-number model                                 |
 | `flow/`          | OpenROAD flow configuration and constraints of the search logic        |
-| `layout/`        | the IF amplifier's layout script and the script for its picture        |
+| `layout/`        | the IF amplifier's layout script and the script for the layout pictures |
 | `scripts/`       | measurement code                                                       |
 | `tests/`         | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`       | configuration, locked limits and corners, pending list                 |

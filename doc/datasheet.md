@@ -172,7 +172,7 @@ The loaded ring's frequency at every code is shown below with the step between a
 
 ### 9.3 Receiver waveforms
 
-The whole receiver decoding 0 1011 0 from -50 dBm at tt is shown below. The LO starts at 0 ns at the searched code, and the pattern starts at 1000 ns, after the IF amplifier has recovered from the LO's start.
+The whole receiver decoding 0 1011 0 from -50 dBm at tt is shown below. The LO starts at 0 ns at the searched code, and in this run the pattern started at 1000 ns, after the IF amplifier had recovered from the LO's start. The chain bench now starts the pattern at 900 ns, which leaves the first bit 287 ns of margin at ss_cold, the slowest recovery.
 
 ![Receiver waveforms at tt](chain_waves.png)
 
@@ -186,7 +186,42 @@ The drawn IF amplifier is shown below. It is 400.3 by 457.7 um, and its MIM capa
 
 *Figure 4. Layout of the IF amplifier drawn by `layout/ifamp.py` (diffusion, poly, li, met1, met2 and the MIM plates), as checked by `signoff run signoff/ifamp.toml` with no DRC violation and an LVS match.*
 
-## 10 Application circuit
+## 10 Selectivity
+
+A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt, searched code 114, LO 2415.2 MHz, noise on with seed 1, 400 bits a level), with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
+
+| Offset from the LO (MHz) | -80   | -50   | -12.8 | -5    | -1    | +1    | +5    | +12.8 | +50   | +80   | +200  |
+|--------------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
+| Level for a '1' (dBm)    | -56.2 | -58.5 | -59.3 | -60.7 | -55.0 | -52.4 | -60.6 | -59.3 | -58.4 | -56.1 | -40.5 |
+
+A carrier 2 to 80 MHz from the LO on either side is read as '1' from -61 to -56 dBm, about the level at which a wanted carrier is decoded. The IF amplifier's limiting response is flat from its high-pass corners near 0.75 MHz to its load poles near 190 MHz, so the 5 and 50 MHz band edges do not show in the curve, and only the board match (3 dB down at 200 MHz above the LO) and the high-pass poles within 1 MHz of the LO raise the level. The receiver therefore relies on the protocol, not on filtering, to reject another 2.4 GHz radio within about 100 MHz.
+
+![Selectivity](selectivity.png)
+
+*Figure 5. Level of a second carrier that makes a '0' read '1' against its offset from the LO (make selectivity, model at tt).*
+
+The transistor point for this curve is the chain at tt with a second carrier 12.8 MHz above the searched LO during the '0' bits, at -62 dBm, 2.7 dB below the model's level (`make chain_blocker`, bench chain_blocker of `benches/records.toml`).
+
+## 11 Bit error rate
+
+The bit error rate against input power comes from the receiver model with its fitted noise (`make ber`, model fitted by the model bench at each corner, the corner's own f(code) table and searched code, noise seed 1, PRBS15 pattern, 10^4 bits a point). The least input power with no error in 10^4 bits is listed below for tt and the worst corner.
+
+| Corner | No error in 10^4 bits at | Every '1' lost at |
+|--------|--------------------------|-------------------|
+| tt     | -58.0 dBm                | -58.5 dBm         |
+| ss_hot | -55.5 dBm                | -56.5 dBm         |
+
+The model's errors are all '1' bits lost, and the transition from no error to every '1' lost takes 0.5 to 1 dB. Below that level the limited IF no longer lifts the detector output over the slicer's trip, so the receiver is limited by its trip, not by noise, and the fitted noise (11.7 nV/rtHz at the IF input at tt, with the front end's noise) adds no error above it. On transistors the chain decodes -55 dBm at tt (chain_decode_55), in line with the model.
+
+![Bit error rate](ber.png)
+
+*Figure 6. Bit error rate against input power (make ber, model, 10^4 bits a point).*
+
+## 12 Strong input
+
+The chain at tt from -20 dBm, the strongest input of this datasheet, decoded every bit with the searched code 114 (`make chain_strong`, ifamp extracted, other blocks schematic). The data delay grew to 138.4 ns from 99.7 ns at -50 dBm, the supply current was 1.538 mA, and the first bit kept 457 ns of margin.
+
+## 13 Application circuit
 
 The antenna reaches rf_in through a lumped L match on the board, as shown below. The series inductor and the shunt capacitor resonate with the mixer's own input capacitance (about 34 fF, input_cap) at 2.44 GHz and transform the gain stage's input resistance of about 11 kohm to 50 ohm with a loaded Q of 15. On chip, a 1.25 pF MIM capacitor blocks DC at rf_in, so the inductor does not tie the gain stage's gate to the antenna.
 
@@ -212,16 +247,16 @@ The parts and the other connections are listed below. Every RF bench and the cha
 
 With these parts the match gives S11 of -11.95 dB or better and a noise figure of 4.14 dB or less over the corners (input_match and rf_noise_figure, last whole sign-off run). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
 
-## 11 Limitations
+## 14 Limitations
 
 The receiver has the limitations below. The open items among them also stand in the project's pending list.
 - The LO is free-running. After the search it moves 1.5 to 3.2 MHz per mV of supply and up to 1.5 MHz per C, so the receiver keeps the carrier in its IF band only within the supply and temperature windows of section 8, and a search must precede every listen.
-- The single-balanced mixer has no image rejection, and the IF amplifier passes 5 to 50 MHz. Any carrier 5 to 50 MHz above or below the LO is received, so a 2.4 GHz radio nearby can make '0' bits read '1' (design review, R20).
-- Only the IF amplifier is drawn. The mixer, ring, prescaler, detector, slicer and bias are schematics with estimated wire loads, and the search logic has not been through the OpenROAD flow, so it has no timing or routing figures yet.
+- The single-balanced mixer has no image rejection, and the limited IF response is flat from about 1 to 100 MHz. A carrier 2 to 80 MHz above or below the LO makes '0' bits read '1' from -61 to -56 dBm (section 10, model), so a 2.4 GHz radio nearby can do so (design review, R20).
+- Only the IF amplifier is drawn. The mixer, ring, prescaler, detector, slicer and bias are schematics with estimated wire loads. The search logic is routed by the kit's stock OpenROAD flow, whose LVS step is left out because it fails as installed.
 - The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -66.2 dBm at the worst corner against the stretch target of -70 dBm (sensitivity_estimate, last whole sign-off run).
-- On transistors the chain decodes the pattern 0 1011 0 once at each corner. No transistor run gives a bit error rate.
+- On transistors the chain decodes the pattern 0 1011 0 once at each corner. The bit error rate comes from the model (section 11).
 - At two crossed corners the IF gain leaves its limits. It falls to 39.73 dB at sf, 0 C, 1.62 V against at least 40 dB, and reaches 48.25 dB at 25 MHz at fs, 70 C, 1.98 V against at most 47 dB (make crossings, extracted), because the tail currents of stages 2 to 5 follow the supply.
 - Under fixed-seed mismatch the ring's step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples, against 20 MHz (make lo_sweep_mismatch, schematic).
-- In an earlier chain run under mismatch at ss_cold, two of three samples decoded no '1' (make chain_mismatch, extracted IF amplifier). The mixer's transconductor replica has been widened since, and the chain under mismatch has not been run again.
+- Under fixed-seed mismatch at ss_cold, two of three chain samples decoded no '1' (make chain_mismatch, extracted IF amplifier, with the eight-finger transconductor replica). The cause has not been found.
 - The supply must rise within 3 us, and a supply dip can disturb the mixer servo's start-up phases (section 5).
 - The bias draws 107 uA, the mixer 236 uA and the ring 763 uA at tt, against budgets of 60, 160 and 600 uA (section 7). The total stays within the 2.0 mA limit.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The IF amplifier is drawn by `layout/ifamp.py` on klayout.db from raw SKY130 layers, as one top cell named ifamp. `make layout` writes `build/gds/ifamp.gds`, which is built again before every sign-off and never committed. The picture below is made by `layout/ifamp_png.py` and shows diffusion, poly, li, met1, met2 and the MIM plates.
+The IF amplifier is drawn by `layout/ifamp.py` on klayout.db from raw SKY130 layers, as one top cell named ifamp. `make layout` writes `build/gds/ifamp.gds`, which is built again before every sign-off and never committed. The picture below is made by `layout/layout_png.py ifamp build/gds/ifamp.gds doc/ifamp_layout.png` and shows diffusion, poly, li, met1, met2 and the MIM plates.
 
 ![IF amplifier layout](ifamp_layout.png)
 

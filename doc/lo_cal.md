@@ -88,7 +88,7 @@ With a prescaler that skips above a frequency, 13 of the 17 searches ended in ca
 
 ### 4.2 Flow
 
-`make flow_picture` (the flow bench at tt into `build/flow`, then `layout/lo_cal_png.py`) gave the figures below. The flow took 686 CPU-s, 7.7 minutes of wall time on two threads. About 140 CPU-s go to the pin access search in global routing and most of the rest to detailed routing, whose four full passes and one pass over a last stubborn violation take 70 to 170 s each.
+`make flow_picture` (the flow bench at tt into `build/flow`, then `layout/layout_png.py lo_cal`) gave the figures below. The flow took 686 CPU-s, 7.7 minutes of wall time on two threads. About 140 CPU-s go to the pin access search in global routing and most of the rest to detailed routing, whose four full passes and one pass over a last stubborn violation take 70 to 170 s each.
 
 | Figure                        | Slow   | Fast   | Worst  |
 |-------------------------------|--------|--------|--------|
