@@ -188,13 +188,13 @@ The drawn IF amplifier is shown below. It is 400.3 by 457.7 um, and its MIM capa
 
 ## 10 Selectivity
 
-A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt, searched code 114, LO 2415.2 MHz, noise on with seed 1, 400 bits a level), with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
+A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt and run in Verilator, searched code 114, noise on with seed 1, 400 bits a level, `doc/records/selectivity.csv`), with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
 
-| Offset from the LO (MHz) | -80   | -50   | -12.8 | -5    | -1    | +1    | +5    | +12.8 | +50   | +80   | +200  |
-|--------------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
-| Level for a '1' (dBm)    | -56.2 | -58.5 | -59.3 | -60.7 | -55.0 | -52.4 | -60.6 | -59.3 | -58.4 | -56.1 | -40.5 |
+| Offset from the LO (MHz) | -200  | -80   | -50   | -12.8 | -5    | -1    | +1    | +5    | +12.8 | +50   | +80   | +200  |
+|--------------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
+| Level for a '1' (dBm)    | -41.4 | -56.3 | -58.5 | -59.3 | -60.6 | -52.5 | -52.8 | -60.6 | -59.3 | -58.4 | -56.1 | -40.5 |
 
-A carrier 2 to 80 MHz from the LO on either side is read as '1' from -61 to -56 dBm, about the level at which a wanted carrier is decoded. The IF amplifier's limiting response is flat from its high-pass corners near 0.75 MHz to its load poles near 190 MHz, so the 5 and 50 MHz band edges do not show in the curve, and only the board match (3 dB down at 200 MHz above the LO) and the high-pass poles within 1 MHz of the LO raise the level. The receiver therefore relies on the protocol, not on filtering, to reject another 2.4 GHz radio within about 100 MHz.
+A carrier 2 to 80 MHz from the LO on either side is read as '1' from -61 to -56 dBm, about the level at which a wanted carrier is decoded. The model's LO is 2415.46 MHz, the frequency that the model's prescaler output gives for code 114, against 2415.24 MHz in the table. The IF amplifier's limiting response is flat from its high-pass corners near 0.75 MHz to its load poles near 190 MHz, so the 5 and 50 MHz band edges do not show in the curve, and only the board match (3 dB down at 200 MHz above the LO) and the high-pass poles within 1 MHz of the LO raise the level. The receiver therefore relies on the protocol, not on filtering, to reject another 2.4 GHz radio within about 100 MHz.
 
 ![Selectivity](selectivity.png)
 
@@ -204,14 +204,14 @@ The transistor point for this curve is the chain at tt with a second carrier 12.
 
 ## 11 Bit error rate
 
-The bit error rate against input power comes from the receiver model with its fitted noise (`make ber`, model fitted by the model bench at each corner, the corner's own f(code) table and searched code, noise seed 1, PRBS15 pattern, 10^4 bits a point). The least input power with no error in 10^4 bits is listed below for tt and the worst corner.
+The bit error rate against input power comes from the receiver model with its fitted noise (`make ber`, model fitted by the model bench at each corner and run in Verilator, the corner's own f(code) table and searched code, noise seed 1, PRBS15 pattern, 10^4 bits a point, `doc/records/ber.csv`). Near the threshold the two simulators differ: at -58.3 dBm at tt, 2000 bits gave a bit error rate of 0.06 in Icarus and 0.45 in Verilator (`doc/records/simulators.csv`), so the threshold is known to about 0.5 dB. The least input power with no error in 10^4 bits is listed below for tt and the worst corner.
 
 | Corner | No error in 10^4 bits at | Every '1' lost at |
 |--------|--------------------------|-------------------|
-| tt     | -58.0 dBm                | -58.5 dBm         |
-| ss_hot | -55.5 dBm                | -56.5 dBm         |
+| tt     | -58.1 dBm                | -58.3 dBm         |
+| ss_hot | -55.9 dBm                | -56.1 dBm         |
 
-The model's errors are all '1' bits lost, and the transition from no error to every '1' lost takes 0.5 to 1 dB. Below that level the limited IF no longer lifts the detector output over the slicer's trip, so the receiver is limited by its trip, not by noise, and the fitted noise (11.7 nV/rtHz at the IF input at tt, with the front end's noise) adds no error above it. On transistors the chain decodes -55 dBm at tt (chain_decode_55), in line with the model.
+The model's errors are all '1' bits lost, and the transition from no error to every '1' lost takes 0.2 dB. Below that level the limited IF no longer lifts the detector output over the slicer's trip, so the receiver is limited by its trip, not by noise, and the fitted noise (11.7 nV/rtHz at the IF input at tt, with the front end's noise) adds no error above it. On transistors the chain decodes -55 dBm at tt (chain_decode_55), in line with the model.
 
 ![Bit error rate](ber.png)
 
