@@ -201,9 +201,9 @@ failing case.
        from the model at tt: -61 to -56 dBm from 2 to 80 MHz on either
        side, because the limited IF response is flat well beyond 5 to
        50 MHz.
-     - ``make selectivity`` (model, tt) and ``make chain_blocker``, the
+     - ``make selectivity`` (model, tt); ``make chain_blocker``, the
        chain at tt with a second carrier 12.8 MHz above the LO at -62 dBm
-       during the '0' bits
+       during the '0' bits, has not been run yet
    * - R21
      - The chain's first '0' bit cleared its hold window by 22 ns at
        ss_cold, because the IF amplifier limits for about 0.8 us after the

@@ -34,7 +34,7 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores with the machine to itself, with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (capacitance only, from `layout/ifamp.py`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured or not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
+The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (capacitance only, from `layout/ifamp.py`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured or not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -51,17 +51,17 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | rf_stability | at least 45 | 107.64 | deg | ss_cold | rf_stb | met on the schematic |
 | g_loop_stability | at least 45 | 75.518 | deg | ss_cold | g_loop | met on the schematic |
 | startup | at most 1000 | 476.4 | ns | ss_hot | startup | met on the schematic |
-| model_gain | at most 1 |  | dB |  | model | not measured |
+| model_gain | at most 1 | 0.024 | dB | ff_hot | model | met on the schematic |
 | logic_failures | at most 0 | 0 |  | tt | logic | met |
 | logic_reset | at most 0 | 0 |  | tt | logic | met |
-| flow_setup_slack | at least 0 |  | ns |  | flow | not measured |
-| flow_hold_slack | at least 0 |  | ns |  | flow | not measured |
-| flow_drc | at most 0 |  |  |  | flow | not measured |
-| sensitivity_estimate | at most -70 | -66.2 | dBm | ff_hot | sens | missed on the schematic (stretch) |
+| flow_setup_slack | at least 0 | 2.241 | ns | tt | flow | met |
+| flow_hold_slack | at least 0 | 0.2188 | ns | tt | flow | met |
+| flow_drc | at most 0 | 0 |  | tt | flow | met |
+| sensitivity_estimate | at most -70 | -66.2 | dBm | ff_cold | sens | missed on the schematic (stretch) |
 | chain_decode_55 | at most 0 | 0 | bits | tt prf_dbm=-55 | chain | met on the schematic (stretch) |
 | noisy_zeros | at most 0 | 0 | bits | tt | chain_noisy | met on the schematic |
-| if_output_noise | at most 40 | 19.89 | mV | tt | chain_noisy | met on the schematic |
-| first_bit_margin | at least 100 | 369.3 | ns | ss_hot prf_dbm=-50 | chain | met on the schematic |
+| if_output_noise | at most 40 | 21.71 | mV | tt | chain_noisy | met on the schematic |
+| first_bit_margin | at least 100 | 269.3 | ns | ss_hot prf_dbm=-50 | chain | met on the schematic |
 | lo_leak | at most 20 | 4.413 | mV | ff_hot | lo_leak | met on the schematic |
 | prescaler_range_low | at least 15.9, at most 16.1 | 16 |  | tt | prescaler_range | met on the schematic |
 | prescaler_range_high | at least 15.9, at most 16.1 | 16 |  | ff_hot | prescaler_range | met on the schematic |
@@ -78,61 +78,72 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | rf_loop_gain | at least 5 | 15.859 |  | ff_hot | rf_stb | met on the schematic |
 | input_cap | at most 80 | 33.884 | fF | ss_hot | rf_input | met on the schematic |
 | input_match | at most -10 | -11.95 | dB | ss_cold | rf_input | met on the schematic |
-| detector_step | at least 2 | 2.4962 |  | ss_hot | envdet_step | met on the schematic |
-| slicer_tail | at least 0.15 | 0.22268 | V | ss_cold | envdet_step | met on the schematic |
-| detector_step_mismatch | at least 2 | 2.3062 |  | ss_hot sample 3 | envdet_step | met on the schematic |
-| slicer_hysteresis_low | at least 10 | 17.128 | mV | ff_cold sample 2 | envdet_step | met on the schematic |
-| slicer_hysteresis_high | at most 40 | 32.38 | mV | ss_cold sample 1 | envdet_step | met on the schematic |
+| detector_step | at least 2 | 2.4956 |  | ss_hot | envdet_step | met on the schematic |
+| slicer_tail | at least 0.15 | 0.22275 | V | ss_cold | envdet_step | met on the schematic |
+| detector_step_mismatch | at least 2 | 2.305 |  | ss_hot sample 3 | envdet_step | met on the schematic |
+| slicer_hysteresis_low | at least 10 | 17.104 | mV | ff_cold sample 2 | envdet_step | met on the schematic |
+| slicer_hysteresis_high | at most 40 | 32.35 | mV | ss_cold sample 1 | envdet_step | met on the schematic |
 | if_gain_floor | at least 40 | 43.479 | dB | ss_cold | ifamp_ac | met on the schematic |
 | if_gain_ceiling | at most 47 | 46.878 | dB | ff_hot | ifamp_ac | met on the schematic |
+| model_hp_pole | at most 1.25 | 0.9804 | MHz | ff_cold | model | met on the schematic |
 | search_top_2412 | at most 0 | 0 |  | tt | logic | met |
 | search_start_2418 | at most 0 | 0 |  | tt | logic | met |
 | search_top_2400 | at most 0 | 0 |  | tt | logic | met |
+| search_table_tt | at most 0 | 0 |  | tt | logic | met |
+| search_table_ss_cold | at most 0 | 0 |  | tt | logic | met |
+| search_table_ss_hot | at most 0 | 0 |  | tt | logic | met |
+| search_table_ff_cold | at most 0 | 0 |  | tt | logic | met |
+| search_table_ff_hot | at most 0 | 0 |  | tt | logic | met |
+| search_prescaler_skip | at most 0 | 0 |  | tt | logic | met |
 
-The sensitivity is an estimate and is labelled so. It combines the gain stage's .noise figure, the front end's gain from a short transient and the IF amplifier's .noise, adds 3 dB for the image, and assumes a 12 dB detection SNR over the IF noise bandwidth. The mixer core's own noise is left out, because ngspice has no periodic noise analysis. The rows model_gain and flow_* are not measured yet, because the model's IF part and the OpenROAD flow are not built.
+The sensitivity is an estimate and is labelled so. It combines the gain stage's .noise figure, the front end's gain from a short transient and the IF amplifier's .noise, adds 3 dB for the image, and assumes a 12 dB detection SNR over the IF noise bandwidth. The mixer core's own noise is left out, because ngspice has no periodic noise analysis. model_gain and model_hp_pole come from the model bench, which fits the model at each corner and compares a 25 MHz tone through the model with one through the extracted IF amplifier. The flow rows come from one run of the kit's stock OpenROAD flow on lo_cal, timed at the slow and fast Liberty corners with a 5% derate, and print under tt because no process corner of the analog blocks applies. The run also caught every planted fault (four in this configuration, the layout fault in the IF amplifier's), and its goals are open on the two lo_drift supply goals, whose bench is run by hand (see the note on the LO path).
 
 The chain bench at each corner gave the figures below in the same run. The data delay is the largest delay of a data edge after the source edge that caused it. The recovery is the time after which data stays low from the LO's start until the first '1', and the first bit's margin is how long before the first bit's hold window that was. The bench time includes the search.
 
 | Corner | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Recovery (ns) | First bit margin (ns) | Bench time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 114 | 2413.16 | 0 | 1.4894 | 99.7 | 643.4 | 556.6 | 1383 |
-| ss_cold | 454 | 2415.32 | 0 | 1.3093 | 105.6 | 812.9 | 387.1 | 1289 |
-| ss_hot | 397 | 2414.75 | 0 | 1.4067 | 107.8 | 830.7 | 369.3 | 1247 |
-| ff_cold | 23 | 2421.67 | 0 | 1.5712 | 82.6 | 478.6 | 721.4 | 1457 |
-| ff_hot | 21 | 2420.25 | 0 | 1.7192 | 75.2 | 487.1 | 712.9 | 1387 |
-| tt -55 | 114 | 2413.16 | 0 | 1.4870 | 102.0 | 643.4 | 556.6 | 1255 |
+| tt | 114 | 2413.16 | 0 | 1.4894 | 99.0 | 643.4 | 456.6 | 2464 |
+| ss_cold | 454 | 2415.32 | 0 | 1.3094 | 106.8 | 812.9 | 287.1 | 2279 |
+| ss_hot | 397 | 2414.75 | 0 | 1.4068 | 106.3 | 830.7 | 269.3 | 2287 |
+| ff_cold | 23 | 2421.67 | 0 | 1.5712 | 82.4 | 478.6 | 621.4 | 2611 |
+| ff_hot | 21 | 2420.25 | 0 | 1.7192 | 74.9 | 487.1 | 612.9 | 2493 |
+| tt -55 | 114 | 2413.16 | 0 | 1.4870 | 103.2 | 643.4 | 456.6 | 2174 |
 
 The runs at the crossed corners and under mismatch, with the misses that stand in `signoff/pending`, are in the note "limenrx corners, crossings and mismatch".
 
 ### 2.1 CI time
 
-The last whole CI run (`.ci/run` in a clean clone, 8 cores, the machine to itself) took 47.4 minutes of wall time, above the 45 minutes that a CI run must stay under. signoff starts the runs in the order of the rows, so the five corner runs of the chain start first, and the -55 dBm chain (the last locked row) and the noisy chain (the first project row) start only when those five end, about 23 minutes in. They take 21 and 24 minutes, so the run is two chain transients long. The benches add up to about 303 CPU-minutes, against about 350 before the lo_sweep, start-up, mixer_conv and sensitivity records were cut and 200 aimed at. The chain's transient keeps its 20 ps step, because a 40 ps step moved the -55 dBm result (see the failure note on the chain time step). The sensitivity estimate's front-end transient now reads its four IF periods from 100 ns in place of 200 ns, which moved the front-end gain at tt from 7.42 to 7.40 dB, left the estimate at -67.9 dBm and cut the bench from 203 s to 150 s (sens, one run each before and after, schematic mixer, extracted IF amplifier).
+The last whole CI run (`.ci/run` in a clean clone of the commit that added the model records, 8 cores) took 89.3 minutes of wall time on this machine, and a model-records process shared it for the first 30 minutes. It passed: SIGNOFF PASS for the IF amplifier, and SIGNOFF OPEN for the receiver with all 55 spec items met, the four faults caught and the two lo_drift goals open. This machine runs the same decks about twice as slowly as the one that ran the previous whole run in 47.4 minutes: the unchanged 64 ns ring record of the chain's search took 38 s alone here against about 22 s a code there, and every bench below took 1.7 to 2.3 times its time there. The run therefore does not show the 45 minutes that a CI run must stay under, and that bound stays open until a run on the landing machine shows it.
 
-The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run) is listed below, with the whole bench over its corners, samples and parameters.
+signoff starts the runs in the order of the rows, with the locked rows first (checked with a small configuration of sleeping command benches). The five -50 dBm chain runs start first, and the -55 dBm chain (the last locked row) and the noisy chain (the project's first row) only when they end, so a whole run is at least two chain runs long. Since the previous run, the chain's ring records end at 48 ns in place of 64 ns, which cut the search from about 350 s to 284 to 344 s here with the same codes, the pattern starts at 900 ns in place of 1000 ns, the chain runs with KLU, and envdet_step's time step is capped at 1 ns in place of 0.2 ns, which moved every figure at tt by less than 0.6% and cut the run to a third. The chain's figures are those of the previous run within 1.2 ns of data delay. The model bench, its fault and the OpenROAD flow (about 11 CPU-minutes, 8 minutes of wall time) were added. The chain's transient keeps its 20 ps step, because a 40 ps step moved the -55 dBm result (see the failure note on the chain time step).
+
+The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run on this machine) is listed below, with the whole bench over its corners, samples and parameters. The faults' reruns (218 s of wall time) are not in it.
 
 | Bench | One run at tt (s) | Runs | All runs (CPU-min) |
 |---|---|---|---|
-| chain | 1383 | 6 | 133.7 |
-| lo_sweep | 472 | 5 | 37.5 |
-| mixer_conv | 303 | 5 | 25.4 |
-| startup | 297 | 5 | 24.2 |
-| chain_noisy | 1426 | 1 | 23.8 |
-| envdet_step | 18 | 55 | 18.0 |
-| lo_leak | 131 | 5 | 11.2 |
-| sens | 143 | 5 | 11.0 |
-| prescaler | 11 | 30 | 6.4 |
-| prescaler_range | 67 | 5 | 6.0 |
-| mix_start | 8 | 25 | 3.3 |
-| ifamp_offset | 0 | 150 | 1.6 |
-| g_loop_fast | 1 | 30 | 0.6 |
-| rf_noise | 3 | 5 | 0.2 |
-| rf_input | 1 | 5 | 0.1 |
-| rf_stb | 1 | 5 | 0.1 |
-| g_loop | 1 | 5 | 0.1 |
+| chain | 2464 | 6 | 238.5 |
+| lo_sweep | 883 | 5 | 69.3 |
+| mixer_conv | 689 | 5 | 59.5 |
+| startup | 759 | 5 | 58.4 |
+| chain_noisy | 2287 | 1 | 38.1 |
+| lo_leak | 354 | 5 | 29.3 |
+| sens | 266 | 5 | 23.4 |
+| prescaler_range | 143 | 5 | 11.8 |
+| envdet_step | 16 | 55 | 11.7 |
+| flow | 643 | 1 | 10.7 |
+| prescaler |  | 30 | 10.0 |
+| model | 121 | 5 | 8.4 |
+| mix_start | 16 | 25 | 7.8 |
+| ifamp_offset |  | 150 | 2.5 |
+| g_loop_fast |  | 30 | 1.0 |
+| rf_noise | 6 | 5 | 0.3 |
+| logic | 15 | 1 | 0.3 |
+| rf_input | 4 | 5 | 0.2 |
+| g_loop | 3 | 5 | 0.2 |
+| rf_stb | 2 | 5 | 0.1 |
 | ifamp_noise | 1 | 5 | 0.1 |
-| logic | 3 | 1 | 0.1 |
-| ifamp_ac | 1 | 5 | 0.0 |
-| all | | 358 | 303 |
+| ifamp_ac | 1 | 5 | 0.1 |
+| all | | 364 | 582 |
 
 ## 3 Commands
 
@@ -183,11 +194,11 @@ The receiver's datasheet is [doc/datasheet.md](doc/datasheet.md). The state of e
 
 | Block | Schematic | Schematic simulation | Layout | DRC | LVS | Extracted simulation | Model |
 |---|---|---|---|---|---|---|---|
-| mixer | `circuits/mixer.spice` | CI run: rf_input, rf_noise, rf_stb, g_loop, g_loop_fast, mixer_conv, mix_start, startup, lo_leak, sens, chain | not drawn | not drawn | not drawn | not drawn | not built |
+| mixer | `circuits/mixer.spice` | CI run: rf_input, rf_noise, rf_stb, g_loop, g_loop_fast, mixer_conv, mix_start, startup, lo_leak, sens, chain | not drawn | not drawn | not drawn | not drawn | `model/mixer_model.sv`, conversion gain and noise fitted by the CI run's model bench |
 | ring | `circuits/ring.spice` | CI run: lo_sweep, lo_leak, prescaler_range, startup, chain; lo_drift by `signoff sim`, in section 5.3 of the note "limenrx LO path" | not drawn | not drawn | not drawn | not drawn | LO part of `model/lo_model.sv`, a table of f(code), used by the CI run's logic and the chain's search |
 | prescaler | `circuits/prescaler.spice` | CI run: prescaler, prescaler_range, lo_sweep, lo_leak, startup, chain | not drawn | not drawn | not drawn | not drawn | in the LO part of `model/lo_model.sv` as a divide by 16 |
-| ifamp | `circuits/ifamp.spice` | `signoff sim --schematic` of ifamp_ac, ifamp_noise and ifamp_offset, in section 5 of the note "IF amplifier layout" | `layout/ifamp.py` | CI run of `signoff/ifamp.toml`: no violation in KLayout or Magic | same run: 44 devices and 8 ports match | CI run: ifamp_ac, ifamp_noise, ifamp_offset, envdet_step, the mixer benches as its load, lo_leak, startup, sens, chain, chain_noisy; ifamp_gain25 in the CI run of `signoff/ifamp.toml` | not built |
-| envdet | `circuits/envdet.spice` | CI run: envdet_step, and as the load in the IF amplifier's and the mixer's benches, lo_leak, startup, sens, chain | not drawn | not drawn | not drawn | not drawn | not built |
-| slicer | `circuits/slicer.spice` | CI run: envdet_step, startup, chain; slicer_op and slicer_delay by `make crossings` | not drawn | not drawn | not drawn | not drawn | not built |
-| bias | `circuits/bias.spice` | CI run: every analog bench but lo_sweep, prescaler and prescaler_range; bias_op and bias_startup by `make crossings` | not drawn | not drawn | not drawn | not drawn | not built |
-| lo_cal | `rtl/lo_cal.sv` (RTL) | CI run: logic in Icarus against the model's LO part, and Yosys synthesis in `make build` | not through the OpenROAD flow | not run | not run | not run | the RTL is its own model |
+| ifamp | `circuits/ifamp.spice` | `signoff sim --schematic` of ifamp_ac, ifamp_noise and ifamp_offset, in section 5 of the note "IF amplifier layout" | `layout/ifamp.py` | CI run of `signoff/ifamp.toml`: no violation in KLayout or Magic | same run: 44 devices and 8 ports match | CI run: ifamp_ac, ifamp_noise, ifamp_offset, envdet_step, the mixer benches as its load, lo_leak, startup, sens, chain, chain_noisy; ifamp_gain25 in the CI run of `signoff/ifamp.toml` | `model/ifamp_model.sv`, five stages fitted to the extracted amplifier's .ac and .noise by the CI run's model bench, model_gain |
+| envdet | `circuits/envdet.spice` | CI run: envdet_step, and as the load in the IF amplifier's and the mixer's benches, lo_leak, startup, sens, chain | not drawn | not drawn | not drawn | not drawn | `model/envdet_model.sv`, gain, rest level and pole fitted by the CI run's model bench |
+| slicer | `circuits/slicer.spice` | CI run: envdet_step, startup, chain; slicer_op and slicer_delay by `make crossings` | not drawn | not drawn | not drawn | not drawn | `model/slicer_model.sv`, trip and hysteresis fitted by the CI run's model bench |
+| bias | `circuits/bias.spice` | CI run: every analog bench but lo_sweep, prescaler and prescaler_range; bias_op and bias_startup by `make crossings` | not drawn | not drawn | not drawn | not drawn | not modelled, its currents are in the fitted blocks |
+| lo_cal | `rtl/lo_cal.sv` (RTL) | CI run: logic in Icarus against the model's LO part, with each corner's f(code) table, and Yosys synthesis in `make build` | routed by the flow bench (`flow/`, OpenROAD on sky130hd) | flow bench: 0 routing violations | not run, the flow's LVS fails as installed | slack at the slow and fast corners with a 5% derate (flow bench) | the RTL is its own model |
