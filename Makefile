@@ -15,7 +15,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           sens model logic
 
 .PHONY: all build layout check test signoff pending crossings chain_mismatch lo_sweep_mismatch lo_drift_temperature \
-        ber calibration selectivity record_plots chain_blocker $(BENCHES)
+        ber calibration selectivity record_plots record_simulators chain_blocker $(BENCHES)
 
 all: check
 
@@ -86,6 +86,13 @@ selectivity: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done $(RECORDS)/mat
 
 record_plots:
 	$(PYTHON) scripts/record_plots.py
+
+record_simulators: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done
+	$(PYTHON) scripts/model_records.py simulators --runs $(RECORDS) --dbm -58.3
+
+# One chain on transistors, about 25 CPU-minutes
+chain_blocker: | layout
+	signoff sim benches/records.toml chain_blocker --corner tt --out $(RECORDS)/chain_blocker
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

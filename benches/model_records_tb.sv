@@ -49,20 +49,25 @@ module model_records_tb;
     assign if_sum = wanted_if + blocker_if;
 
     // ==========================================================================
-    // Settings
+    // Settings and pattern
     // ==========================================================================
 
-    int         code_value;
-    int         bits;
-    int         prbs_seed;
-    real        carrier;
-    real        blocker;
-    real        bit_ns;
-    real        start_ns;
-    real        edge_ns;
-    real        hold_ns;
+    int          code_value;
+    int          bits;
+    int          prbs_seed;
+    real         carrier;
+    real         blocker;
+    real         bit_ns;
+    real         start_ns;
+    real         edge_ns;
+    real         hold_ns;
+    logic [14:0] prbs;
+    logic        pattern [];
+    logic        ready = 1'b0;
 
-    initial begin
+    // The pattern is drawn before time runs, so the stimulus and the
+    // decisions read it by bit index and never race on a bit boundary.
+    task automatic read_settings();
         if (!($value$plusargs("code=%d", code_value) && $value$plusargs("carrier=%f", carrier)
               && $value$plusargs("rf_mhz=%f", rf_mhz) && $value$plusargs("bits=%d", bits)
               && $value$plusargs("prbs_seed=%d", prbs_seed) && $value$plusargs("bit_ns=%f", bit_ns)
@@ -82,46 +87,42 @@ module model_records_tb;
             $fatal(1);
         end
         code = 9'(code_value);
-    end
 
-    // ==========================================================================
-    // Pattern
-    // ==========================================================================
-
-    // PRBS15 (x^15 + x^14 + 1), one bit a bit period
-    logic [14:0] prbs;
-    logic        sent     = 1'b0;
-    logic        previous = 1'b0;
-    real         bit_start;
-
-    initial begin
-        #0;
+        // PRBS15, x^15 + x^14 + 1
+        pattern = new[bits];
         prbs = 15'(prbs_seed);
-        #(start_ns);
-        for (int index = 0; index < bits; index++) begin
-            previous  = sent;
-            sent      = prbs[14];
-            prbs      = {prbs[13:0], prbs[14] ^ prbs[13]};
-            bit_start = $realtime;
-            #(bit_ns);
+        foreach (pattern[index]) begin
+            pattern[index] = prbs[14];
+            prbs = {prbs[13:0], prbs[14] ^ prbs[13]};
         end
-    end
+        ready = 1'b1;
+    endtask
+
+    // ==========================================================================
+    // Stimulus
+    // ==========================================================================
 
     // Envelopes with linear edges, updated every nanosecond. The second
     // carrier is on during the '0' bits only, as in the chain.
     real envelope;
     real position;
+    int  bit_index;
 
     always #1.0 begin
         envelope = 0.0;
-        if ($realtime >= start_ns && $realtime < start_ns + bits * bit_ns) begin
-            position = $realtime - bit_start;
-            envelope = sent;
-            if (sent != previous && position < edge_ns)
-                envelope = sent ? position / edge_ns : 1.0 - position / edge_ns;
+        position = $realtime - start_ns;
+        if (ready && position >= 0.0) begin
+            bit_index = int'($floor(position / bit_ns));
+            if (bit_index < bits) begin
+                envelope = pattern[bit_index];
+                if (bit_index > 0 && pattern[bit_index] != pattern[bit_index - 1]
+                    && position - bit_index * bit_ns < edge_ns)
+                    envelope = pattern[bit_index] ? (position - bit_index * bit_ns) / edge_ns
+                                                  : 1.0 - (position - bit_index * bit_ns) / edge_ns;
+            end
         end
         rf_peak      = carrier * envelope;
-        blocker_peak = $realtime >= start_ns ? blocker * (1.0 - envelope) : 0.0;
+        blocker_peak = ready && position >= 0.0 ? blocker * (1.0 - envelope) : 0.0;
     end
 
     // ==========================================================================
@@ -133,8 +134,8 @@ module model_records_tb;
     logic in_window = 1'b0;
     logic broken;
     logic expected;
-    int   ones       = 0;
-    int   zeros      = 0;
+    int   ones        = 0;
+    int   zeros       = 0;
     int   one_errors  = 0;
     int   zero_errors = 0;
 
@@ -143,11 +144,11 @@ module model_records_tb;
             broken = 1'b1;
 
     initial begin
-        #0;
+        read_settings();
         #(start_ns);
         for (int index = 0; index < bits; index++) begin
             #(hold_ns);
-            expected  = sent;
+            expected  = pattern[index];
             broken    = data !== expected;
             in_window = 1'b1;
             #(bit_ns - hold_ns - STEP_NS / 4.0);

@@ -44,9 +44,10 @@ PRBS_SEED  = 21845
 DECODE_BITS  = 1000
 DECODE_RANGE = (-80.0, -40.0)
 
-# bit error rate
+# bit error rate, in steps from the error-free level; the model's errors
+# rise from none to every '1' within about half a dB
 BER_BITS  = 10000
-BER_STEPS = [2.0, 1.5, 1.0, 0.5, 0.0, -0.5, -1.0, -1.5, -2.0, -3.0, -4.0]
+BER_STEPS = [0.5, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4, -0.5, -0.7, -1.0, -2.0]
 
 # selectivity: '0' bits of a -50 dBm pattern with a second carrier
 WANTED_DBM        = -50.0
@@ -66,6 +67,12 @@ MODEL_SOURCES = ["model/model_parameters.sv", "model/lo_model.sv", "model/mixer_
                  "benches/model_records_tb.sv"]
 SEARCH_SOURCES = ["rtl/lo_cal.sv", "model/lo_model.sv", "benches/search_tb.sv"]
 
+# Verilator keeps a $dist_normal seed that nothing else reads in a temporary,
+# so every draw restarts from the seed's first value and the noise stands
+# still. Public signals keep the seed in the model's own variable.
+VERILATOR = ["verilator", "--binary", "--timing", "--sched-zero-delay", "--public-flat-rw", "-j", "1",
+             "--timescale", "1ns/1ps"]
+
 # ==============================================================================
 # Simulators
 # ==============================================================================
@@ -73,7 +80,8 @@ SEARCH_SOURCES = ["rtl/lo_cal.sv", "model/lo_model.sv", "benches/search_tb.sv"]
 
 def run_timed(command, folder):
     """Output and CPU seconds of one child process; a failed run raises."""
-    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
     process.stdout.close()
     _, status, usage = os.wait4(process.pid, 0)
@@ -95,9 +103,8 @@ def compile_model(folder, simulator, seed=NOISE_SEED, noise=True):
         prefix = ["vvp", "-n", str(binary)]
     elif simulator == "verilator":
         build = folder / f"verilator_{seed}_{int(noise)}"
-        run_timed(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1ps",
-                   "--top-module", "model_records_tb", f"-GSEED={seed}", f"-GNOISE={int(noise)}",
-                   "--Mdir", str(build), "-o", "records"] + sources, folder)
+        run_timed(VERILATOR + ["--top-module", "model_records_tb", f"-GSEED={seed}", f"-GNOISE={int(noise)}",
+                               "--Mdir", str(build), "-o", "records"] + sources, folder)
         prefix = [str(build / "records")]
     else:
         raise RecordError(f"unknown simulator {simulator}")
@@ -229,11 +236,11 @@ def record_ber(arguments):
     worst_corner = worst({name: levels[name][0] for name in CORNERS}, higher_is_worse=True)
     print(f"worst corner: {worst_corner}")
 
-    # BER on a grid of whole half-dB steps about each corner's error-free level
+    # BER on a grid of tenths of a dB about each corner's error-free level
     points = []
     for name in dict.fromkeys(["tt", worst_corner]):
-        anchor = math.ceil(levels[name][0] * 2) / 2
-        points += [(name, anchor + step) for step in BER_STEPS]
+        anchor = math.ceil(round(levels[name][0] * 10, 6)) / 10
+        points += [(name, round(anchor + step, 2)) for step in BER_STEPS]
 
     def measure(point):
         name, dbm = point

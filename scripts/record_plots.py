@@ -56,8 +56,10 @@ def plot_selectivity(rows, path):
     for side in (-1, 1):
         points = sorted((offset, level) for offset, level in zip(offsets, levels) if offset * side > 0)
         axes.plot(*zip(*points), "o-", color="C0", markersize=3)
-    for edge in (-50, -5, 5, 50):
-        axes.axvline(edge, color="grey", linestyle="--", linewidth=0.8)
+    for index, edge in enumerate((-50, -5, 5, 50)):
+        axes.axvline(edge, color="grey", linestyle="--", linewidth=0.8,
+                     label="IF band of 5 to 50 MHz" if index == 0 else None)
+    axes.legend(fontsize=8, loc="upper center")
     axes.set_xlabel("Second carrier's offset from the LO (MHz)")
     axes.set_ylabel("Level that makes a '0' read '1' (dBm)")
     axes.set_title("Selectivity at tt, model, -50 dBm wanted carrier", fontsize=10)

@@ -205,3 +205,19 @@ def test_search_takes_ten_measurements_of_reference_cycles(tmp_path):
                             capture_output=True, text=True, check=True)
     # ten rounds of settle, window, drain and decision
     assert abs(parse_cycles(result.stdout) - 10 * (16 + 1024 + 8 + 1)) <= 1
+
+
+def test_verilator_draws_match_icarus(tmp_path):
+    from scripts.model_records import VERILATOR
+
+    source = str(CASES / "draws_tb.sv")
+    subprocess.run(["iverilog", "-g2012", "-s", "draws_tb", "-o", str(tmp_path / "draws.vvp"), source], check=True)
+    icarus = subprocess.run(["vvp", "-n", str(tmp_path / "draws.vvp")], capture_output=True, text=True,
+                            check=True).stdout
+    subprocess.run(VERILATOR + ["--top-module", "draws_tb", "--Mdir", str(tmp_path / "verilator"), "-o", "draws",
+                                source], cwd=tmp_path, capture_output=True, check=True)
+    verilator = subprocess.run([str(tmp_path / "verilator/draws")], capture_output=True, text=True,
+                               check=True).stdout
+    draws = [line for line in icarus.splitlines() if line.startswith("DRAW")]
+    assert len(draws) == 4 and len(set(draws)) == 4
+    assert [line for line in verilator.splitlines() if line.startswith("DRAW")] == draws
