@@ -16,7 +16,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
 
 .PHONY: all build layout check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch \
         lo_drift_temperature lo_tables flow_picture plots_sim plots datasheet ber calibration selectivity \
-        record_plots chain_blocker $(BENCHES)
+        record_plots record_simulators chain_blocker $(BENCHES)
 
 all: check
 
@@ -124,11 +124,15 @@ selectivity: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done $(RECORDS)/mat
 	$(PYTHON) scripts/model_records.py selectivity --runs $(RECORDS)
 	$(PYTHON) scripts/record_plots.py selectivity
 
-chain_blocker:
-	signoff sim benches/records.toml chain_blocker --corner tt --out build/chain_blocker
-
 record_plots:
 	$(PYTHON) scripts/record_plots.py
+
+record_simulators: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done
+	$(PYTHON) scripts/model_records.py simulators --runs $(RECORDS) --dbm -58.3
+
+# One chain on transistors, about 25 CPU-minutes
+chain_blocker: | layout
+	signoff sim benches/records.toml chain_blocker --corner tt --out $(RECORDS)/chain_blocker
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off
