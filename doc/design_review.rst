@@ -200,7 +200,8 @@ failing case.
        carrier that makes a '0' read '1' against its offset from the LO,
        from the model at tt: -61 to -56 dBm from 2 to 80 MHz on either
        side, because the limited IF response is flat well beyond 5 to
-       50 MHz.
+       50 MHz. That record was taken before the model's Verilator seed
+       repair and is to be taken again.
      - ``make selectivity`` (model, tt); ``make chain_blocker``, the
        chain at tt with a second carrier 12.8 MHz above the LO at -62 dBm
        during the '0' bits, has not been run yet

@@ -234,7 +234,7 @@ The drawn IF amplifier is shown below. It is 400.3 by 457.7 um, and its MIM capa
 
 ## 10 Selectivity
 
-A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt and run in Verilator, searched code 114, noise on with seed 1, 400 bits a level, `doc/records/selectivity.csv`), with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
+A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt and run in Verilator, searched code 114, noise on with seed 1, 400 bits a level, `doc/records/selectivity.csv`). This record was taken before the Verilator seed repair of section 11, so its noise was a fixed offset, and it must be taken again, with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
 
 | Offset from the LO (MHz) | -200  | -80   | -50   | -12.8 | -5    | -1    | +1    | +5    | +12.8 | +50   | +80   | +200  |
 |--------------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
@@ -250,14 +250,14 @@ The transistor point for this curve is the chain at tt with a second carrier 12.
 
 ## 11 Bit error rate
 
-The bit error rate against input power comes from the receiver model with its fitted noise (`make ber`, model fitted by the model bench at each corner and run in Verilator, the corner's own f(code) table and searched code, noise seed 1, PRBS15 pattern, 10^4 bits a point, `doc/records/ber.csv`). Near the threshold the two simulators differ: at -58.3 dBm at tt, 2000 bits gave a bit error rate of 0.06 in Icarus and 0.45 in Verilator (`doc/records/simulators.csv`), so the threshold is known to about 0.5 dB. The least input power with no error in 10^4 bits is listed below for tt and the worst corner.
+The bit error rate against input power comes from the receiver model with its fitted noise (`make ber`, model fitted by the model bench at each corner and run in Verilator, the corner's own f(code) table and searched code, noise seed 1, PRBS15 pattern, 10^4 bits a point, `doc/records/ber.csv`). The first record was wrong, because Verilator froze the noise into an offset. It was taken again with the repair described in the failure note on Verilator seeds. The least input power with no error in 10^4 bits and the power at which every '1' is lost are listed below for tt and the worst corner.
 
-| Corner | No error in 10^4 bits at | Every '1' lost at |
-|--------|--------------------------|-------------------|
-| tt     | -58.1 dBm                | -58.3 dBm         |
-| ss_hot | -55.9 dBm                | -56.1 dBm         |
+| Corner | No error in 10^4 bits at | 10^-3 at   | Every '1' lost at |
+|--------|--------------------------|------------|-------------------|
+| tt     | -57.7 dBm                | -57.9 dBm  | -59.7 dBm         |
+| ss_hot | -55.5 dBm                | -55.6 to -55.7 dBm | -57.6 dBm   |
 
-The model's errors are all '1' bits lost, and the transition from no error to every '1' lost takes 0.2 dB. Below that level the limited IF no longer lifts the detector output over the slicer's trip, so the receiver is limited by its trip, not by noise, and the fitted noise (11.7 nV/rtHz at the IF input at tt, with the front end's noise) adds no error above it. On transistors the chain decodes -55 dBm at tt (chain_decode_55), in line with the model.
+Every error is a '1' bit lost, and the rate rises from 10^-4 to one half of the bits (every '1') within about 2 dB. The other corners are error-free over 10^3 bits down to -55.9 dBm (ss_cold), -57.2 dBm (ff_cold) and -56.4 dBm (ff_hot). On transistors the chain decodes -55 dBm at tt (chain_decode_55), in line with the model.
 
 ![Bit error rate](ber.png)
 
