@@ -56,7 +56,8 @@ lo_drift_temperature:
 # ------------------------------------------------------------------------------
 
 # Each corner's fitted parameters and f(code) table are kept in their run
-# folders and reused. Run with -j 2 to take two benches at a time.
+# folders and reused. Run with -j 2 to take two benches at a time, and one
+# record at a time, because each record runs two simulations at once.
 RECORDS        = build/records
 RECORD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 RECORD_RUNS    = $(RECORD_CORNERS:%=$(RECORDS)/model_%/done) $(RECORD_CORNERS:%=$(RECORDS)/lo_sweep_%/done)
