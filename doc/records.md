@@ -141,7 +141,7 @@ The same testbench and sources ran in both simulators at tt (`make record_simula
 | Icarus    | -58.12                           | 121                                     | 6.05e-02 | 531                      |
 | Verilator | -58.12                           | 112                                     | 5.60e-02 | 15.8                     |
 
-With the noise off, both simulators gave the same waveforms at the IF, the IF amplifier output and the detector to the ten digits printed. With the noise on, the draws are the same, but the decisions of single bits at the edge of the cliff in section 3 differ (in 200 bits at -58.3 dBm, Icarus missed 12 ones and Verilator 8, with 7 in common). The counts over 2000 bits agree within their statistical spread.
+In a one-off comparison with the noise off, both simulators gave the same IF, IF amplifier output and detector output to the ten digits printed. With the noise on, the draws are the same (`tests/test_records.py`), but single bits at the edge of the BER curve in section 3 are decided differently. In a one-off run of 200 bits at -58.3 dBm, Icarus missed 12 ones and Verilator 8, with 7 in common. The counts over 2000 bits agree within their statistical spread.
 
 ## 6 Transistor point
 
@@ -169,10 +169,10 @@ The ber and selectivity records were run with `scripts/model_records.py RECORD -
 ## 8 Failures
 
 - The first BER and selectivity runs used Verilator without `--public-flat-rw`. Verilator kept each `$dist_normal` seed in a temporary that was never written back, so the draws never advanced and the model had a fixed offset in place of noise. That BER went from none to every '1' lost within 0.2 dB, and at -58.3 dBm Verilator missed 904 of 2000 bits where Icarus missed 121. The records were rerun with the flag, and `tests/test_records.py` now checks that Verilator's draws in two instances match Icarus.
-- The first BER grid had half-dB steps. Every point at tt was either clean or lost every '1', so the grid was narrowed to tenths of a dB about each corner's error-free level.
-- The first selectivity run took offsets from the table's f(code). The model's LO runs 0.218 MHz higher, so the IF at -1 MHz was 1.22 MHz and at +1 MHz 0.78 MHz, and the two levels differed by 2.6 dB (-55.0 and -52.4 dBm). The record now takes offsets from the model's own LO.
-- The BER is not a noise-limited curve (section 3), so the input powers of -75 to -55 dBm in 2 dB steps that were planned would show nothing between none and half of all bits.
+- The first BER grid had half-dB steps. In that run, with the fixed offset above, every point at tt was either clean or lost every '1', so the grid was narrowed to tenths of a dB about each corner's error-free level. With the noise in place the BER still rises from none to 12% within 0.7 dB.
+- The first selectivity run, also with the fixed offset, took offsets from the table's f(code). The model's LO runs 0.218 MHz higher, so the IF at -1 MHz was 1.22 MHz and at +1 MHz 0.78 MHz, and the two levels differed by 2.6 dB (-55.0 and -52.4 dBm). The record now takes offsets from the model's own LO.
+- The BER is not a noise-limited curve (section 3), so the input powers of -75 to -55 dBm in 2 dB steps that were first planned would show nothing between none and half of all bits.
 
 ## 9 Limits
 
-The model's front end is linear and has no compression, so levels above about -30 dBm are outside what it describes. The mixer model has no LO harmonics, so a second carrier near three times the LO is not represented. The second carrier's response comes from a small-signal .ac with both LO switches on. The selectivity and BER at corners other than tt and the worst one, and the chain with a second carrier, have not been run.
+The records need Verilator built with `--public-flat-rw` (section 8). The model's front end is linear and has no compression, so levels above about -30 dBm are outside what it describes. The mixer model has no LO harmonics, so a second carrier near three times the LO is not represented. The second carrier's response comes from a small-signal .ac with both LO switches on. The selectivity and BER at corners other than tt and the worst one, and the chain with a second carrier, have not been run.
