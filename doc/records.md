@@ -175,4 +175,4 @@ The ber and selectivity records were run with `scripts/model_records.py RECORD -
 
 ## 9 Limits
 
-The records need Verilator built with `--public-flat-rw` (section 8). The model's front end is linear and has no compression, so levels above about -30 dBm are outside what it describes. The mixer model has no LO harmonics, so a second carrier near three times the LO is not represented. The second carrier's response comes from a small-signal .ac with both LO switches on. The selectivity and BER at corners other than tt and the worst one, and the chain with a second carrier, have not been run.
+The records need the model built in Verilator with `--public-flat-rw` (section 8). The model's front end is linear and has no compression, so levels above about -30 dBm are outside what it describes. The mixer model has no LO harmonics, so a second carrier near three times the LO is not represented. The second carrier's response comes from a small-signal .ac with both LO switches on. The selectivity and BER at corners other than tt and the worst one, and the chain with a second carrier, have not been run.
