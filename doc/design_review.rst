@@ -200,10 +200,9 @@ failing case.
        carrier that makes a '0' read '1' against its offset from the LO,
        from the model at tt: -61 to -56 dBm from 2 to 80 MHz on either
        side, because the limited IF response is flat well beyond 5 to
-       50 MHz. That record was taken before the model's Verilator seed
-       repair and is to be taken again.
+       50 MHz (-60.1 dBm at 12.8 MHz above the LO).
      - ``make selectivity`` (model, tt); ``make chain_blocker``, the
-       chain at tt with a second carrier 12.8 MHz above the LO at -62 dBm
+       chain at tt with a second carrier 12.8 MHz above the LO at -60.1 dBm
        during the '0' bits, has not been run yet
    * - R21
      - The chain's first '0' bit cleared its hold window by 22 ns at

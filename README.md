@@ -147,7 +147,7 @@ The CPU time of each bench at one corner (tt, one run each, from the run folders
 
 ## 3 Commands
 
-A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
+A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Verilator (for the model records), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
 
 | Command         | What it runs                                                                                     |
 |-----------------|--------------------------------------------------------------------------------------------------|
@@ -163,6 +163,8 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, 
 | `make flow_picture` | the flow bench at tt, then `doc/lo_cal_layout.png` from its routed GDS |
 | `make plots_sim`, `make plots` | the runs behind the datasheet's curves, then the PNGs in `doc/` |
 | `make datasheet RUN=build/signoff/limenrx LABEL="..."` | the datasheet's electrical table from a whole sign-off run |
+| `make calibration`, `make ber`, `make selectivity`, `make record_simulators` | the model records of `doc/records.md`: the search over each corner's table, the bit error rate, the selectivity and the Icarus and Verilator agreement |
+| `make chain_blocker` | the chain at tt with a second carrier 12.8 MHz above the LO during the '0' bits |
 
 One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
 

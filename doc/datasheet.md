@@ -234,19 +234,19 @@ The drawn IF amplifier is shown below. It is 400.3 by 457.7 um, and its MIM capa
 
 ## 10 Selectivity
 
-A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt and run in Verilator, searched code 114, noise on with seed 1, 400 bits a level, `doc/records/selectivity.csv`). This record was taken before the Verilator seed repair of section 11, so its noise was a fixed offset, and it must be taken again, with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
+A second carrier anywhere near the LO is converted into the IF band and read as a '1'. The level of a second carrier that makes a '0' bit read '1', against its offset from the LO, is listed below. It comes from the receiver model at tt (`make selectivity`, model fitted by the model bench at tt and run in Verilator, searched code 114, noise on with seed 1, 400 bits a level, `doc/records/selectivity.csv`), taken after the Verilator seed repair of section 11, with the second carrier on during the '0' bits of a PRBS15 pattern whose '1' bits carry the wanted -50 dBm at 2440 MHz. Each level was bisected over -100 to 0 dBm to 0.1 dB, and the board match's response at the second carrier's frequency is included.
 
 | Offset from the LO (MHz) | -200  | -80   | -50   | -12.8 | -5    | -1    | +1    | +5    | +12.8 | +50   | +80   | +200  |
 |--------------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
-| Level for a '1' (dBm)    | -41.4 | -56.3 | -58.5 | -59.3 | -60.6 | -52.5 | -52.8 | -60.6 | -59.3 | -58.4 | -56.1 | -40.5 |
+| Level for a '1' (dBm)    | -41.4 | -56.5 | -58.6 | -60.2 | -61.0 | -53.6 | -53.8 | -60.9 | -60.1 | -58.6 | -56.2 | -40.5 |
 
-A carrier 2 to 80 MHz from the LO on either side is read as '1' from -61 to -56 dBm, about the level at which a wanted carrier is decoded. The model's LO is 2415.46 MHz, the frequency that the model's prescaler output gives for code 114, against 2415.24 MHz in the table. The IF amplifier's limiting response is flat from its high-pass corners near 0.75 MHz to its load poles near 190 MHz, so the 5 and 50 MHz band edges do not show in the curve, and only the board match (3 dB down at 200 MHz above the LO) and the high-pass poles within 1 MHz of the LO raise the level. The receiver therefore relies on the protocol, not on filtering, to reject another 2.4 GHz radio within about 100 MHz.
+A carrier 2 to 80 MHz from the LO on either side is read as '1' from -61 to -56 dBm, about the level at which a wanted carrier is decoded. Offsets are taken from the model's LO, 2415.46 MHz, which sits 0.22 MHz above the table's 2415.24 MHz because the LO part rounds its half period to 1 ps. The IF amplifier's limiting response is flat from its high-pass corners near 0.75 MHz to its load poles near 190 MHz, so the 5 and 50 MHz band edges do not show in the curve, and only the board match (3 dB down at 200 MHz above the LO) and the high-pass poles within 1 MHz of the LO raise the level. The receiver therefore relies on the protocol, not on filtering, to reject another 2.4 GHz radio within about 100 MHz.
 
 ![Selectivity](selectivity.png)
 
 *Figure 5. Level of a second carrier that makes a '0' read '1' against its offset from the LO (make selectivity, model at tt).*
 
-The transistor point for this curve is the chain at tt with a second carrier 12.8 MHz above the searched LO during the '0' bits, at -62 dBm, 2.7 dB below the model's level (`make chain_blocker`, bench chain_blocker of `benches/records.toml`). It has not been run yet, so the curve is not yet checked against the transistors.
+The transistor point for this curve is the chain at tt with a second carrier 12.8 MHz above the searched LO during the '0' bits, at the model's level of -60.1 dBm (`make chain_blocker`, bench chain_blocker of `benches/records.toml`). It has not been run yet, so the curve is not yet checked against the transistors.
 
 ## 11 Bit error rate
 
