@@ -21,7 +21,8 @@ class TableError(ValueError):
 
 
 def read_table(path, codes=CODES):
-    """f(code) in MHz for every code; '#' lines are comments."""
+    """f(code) in MHz for every code, or for any codes with codes=None; '#'
+    lines are comments."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -36,13 +37,13 @@ def read_table(path, codes=CODES):
             code, frequency = int(fields[0]), float(fields[1])
         except (IndexError, ValueError):
             raise TableError(f"{path}:{number}: not a code and a frequency: {line!r}") from None
-        if len(fields) != 2 or not 0 <= code < codes or code in table:
+        if len(fields) != 2 or not 0 <= code < (codes or CODES) or code in table:
             raise TableError(f"{path}:{number}: bad or repeated code: {line!r}")
         if not (math.isfinite(frequency) and frequency > 0):
             raise TableError(f"{path}:{number}: frequency {frequency} is not positive")
         table[code] = frequency
-    if len(table) != codes:
-        raise TableError(f"{path}: {len(table)} codes, {codes} expected")
+    if not table or codes and len(table) != codes:
+        raise TableError(f"{path}: {len(table)} codes, {codes or 'some'} expected")
     return table
 
 

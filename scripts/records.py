@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts import lo_tables
+from scripts.lo_tables import TableError
+
 SOURCE_R = 50.0
 
 RECORD = re.compile(r"^RECORD bits=(\d+) ones=(\d+) zeros=(\d+) one_errors=(\d+) zero_errors=(\d+)$")
@@ -95,25 +98,11 @@ def locate(folder, name):
 
 
 def read_table(path):
-    """f(code) in MHz from a table of code and frequency lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"no table {path}")
-    table = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            code, frequency = int(fields[0]), float(fields[1])
-        except (ValueError, IndexError):
-            raise RecordError(f"{path}:{number}: not a code and a frequency") from None
-        if len(fields) != 2 or not 0 <= code < 512 or not frequency > 0 or code in table:
-            raise RecordError(f"{path}:{number}: bad or repeated entry")
-        table[code] = frequency
-    if not table:
-        raise RecordError(f"{path} is empty")
-    return table
+    """f(code) in MHz from a table of code and frequency lines, any codes."""
+    try:
+        return lo_tables.read_table(path, codes=None)
+    except TableError as error:
+        raise RecordError(str(error)) from None
 
 
 def relative_response(frequency_hz, gain_db, at_hz, reference_hz):
