@@ -147,9 +147,12 @@ build:
 	iverilog -g2012 -s model_if_tb -o build/rtl/model_if.vvp $(MODEL) benches/model_if_tb.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/lo_cal.sv; synth -top lo_cal; check -assert"
 
+# The receiver simulates Magic's extraction with parallel fingers merged.
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/extracted
 	$(PYTHON) layout/ifamp.py build/gds/ifamp.gds
+	signoff extract signoff/ifamp.toml ifamp
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ifamp.spice build/extracted/ifamp_fingers.spice
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -39,6 +39,7 @@ cw_if_n    if_n 0 8f
 
 .control
 set num_threads=1
+option klu
 save v(xifamp.in_p) v(xifamp.in_n) v(lo_clk)
 tran 10p 40n 0 10p
 let gate = v(xifamp.in_p) - v(xifamp.in_n)

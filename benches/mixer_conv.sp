@@ -21,6 +21,7 @@ Xdet vdd 0 outp outn env envr nb_det vb_det envdet
 
 .control
 set num_threads=1
+option klu
 save if_p if_n xmix.in xmix.out xmix.g vg_ref i(Vmix)
 * A 12 ps step moves every figure by under 1 % against 4 ps (ss_hot) and
 * takes half the time.

@@ -20,8 +20,11 @@ Xdet   vdd 0 outp outn env envr nb_det vb_det envdet
 
 .control
 set num_threads=1
+option klu
 save if_p if_n
-tran 4p 260n 0 4p
+* A 12 ps step moves the IF amplitude by under 1 % against 4 ps, as in
+* mixer_conv, for a third of the time.
+tran 12p 260n 0 12p
 
 * IF amplitude over four IF periods once the match has rung up
 let fif = 25e6

@@ -31,10 +31,7 @@ def main():
     print(f"g_minus_ref_mv = {(node_g[-1] - vg_ref[-1]) * 1e3:.1f}")
     for name, moment in (("bias", bias_at), ("g", g_at), ("lo", lo_at)):
         if moment is None:
-            # not settled by the end of the record, so the record bounds it from below
-            print(f"{name} did not settle within the record; ready_ns is a lower bound")
-            print(f"ready_ns = {(times[-1] - supply_at) * 1e9:.1f}")
-            return
+            raise SystemExit(f"{name} did not settle within the {times[-1] * 1e9:.0f} ns record")
         print(f"{name}_ready_ns = {(moment - supply_at) * 1e9:.1f}")
     print(f"ready_ns = {(max(bias_at, g_at, lo_at) - supply_at) * 1e9:.1f}")
 

@@ -41,12 +41,14 @@ Xlogic lo_div 0 0 vdd vdd lo_div_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+option klu
 save v(vdd) v(nb_if) v(xmixer.g) v(vg_ref) v(lo_clk)
 
-* The record ends 0.35 us after the slowest corner is ready. The phases that
+* The record ends 0.7 us after the supply, 0.23 us after the slowest corner is
+* ready, and a block not settled by then fails the bench. The phases that
 * follow are covered by mix_start, which runs without the ring. A 40 ps step
 * moves lo_ready_ns by 20 ns, so the step stays at 20 ps.
-tran 20p 1u uic
+tran 20p 800n uic
 wrdata startup.txt v(vdd) v(nb_if) v(xmixer.g) v(vg_ref) v(lo_clk)
 .endc
 

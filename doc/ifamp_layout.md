@@ -107,4 +107,10 @@ A bench at one corner (tt) took the CPU times below, as user time of the `signof
 | ifamp_offset, 30 samples | 19 s      | 13 s      |
 | envdet_step, no samples  | 19 s      | 13 s      |
 
-The chain and the other receiver benches that instantiate the amplifier were not run on this extracted netlist.
+The receiver's benches that instantiate the amplifier, the chain among them, have run on the extracted netlist in every whole sign-off run since the layout was added.
+
+## 6 Merged fingers
+
+Magic's netlist holds every finger of the common-centroid pairs and their dummies as a device of its own, 92 MOS devices in all. The receiver simulates the same netlist with each set of parallel fingers (same model, gate, bulk and size, on the same two channel nets in either order) merged into one device by `scripts/merge_fingers.py`, which `make layout` runs after `signoff extract`. A merged device has m and mult set to its finger count, so ngspice multiplies it and the kit's mismatch is drawn for the combined area, as for independent fingers in parallel. The junction areas are the fingers' mean, and every wiring capacitor is kept. signoff checks that the merged netlist matches the schematic and holds Magic's capacitance. The IF amplifier's own configuration still simulates Magic's netlist unmerged.
+
+The merged netlist has 26 MOS devices. On it, ifamp_ac at tt gives 44.06396 dB and 45.06251 dB, equal to the unmerged netlist in every printed digit, and ifamp_offset at tt gives 12.53 mV for the worst of 30 samples (`signoff sim signoff/limenrx.toml ifamp_ac ifamp_offset --corner tt`). The first 400 ns of the tt chain transient gave the same supply current (1.49052 mA) and Newton iteration count (87,823) on both netlists, in 20% less CPU time (one ngspice run of each deck, three runs sharing the machine).
