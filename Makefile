@@ -14,7 +14,7 @@ BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescale
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
           sens model logic flow
 
-.PHONY: all build layout check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch \
+.PHONY: all build layout extracted check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch \
         lo_drift_temperature lo_tables flow_picture plots_sim plots datasheet ber calibration selectivity \
         record_plots record_simulators chain_blocker $(BENCHES)
 
@@ -75,7 +75,7 @@ PLOTS   = signoff sim benches/plots.toml
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 RUN    ?= build/signoff/limenrx
 
-plots_sim: layout
+plots_sim: extracted
 	$(PLOTS) ifamp_curve --corner $(CORNERS) -j 2 --out build/plots/ifamp
 	$(SIM) lo_sweep --corner tt,ss_cold -j 2 --out build/plots/lo_a
 	$(SIM) lo_sweep --corner ss_hot,ff_cold -j 2 --out build/plots/lo_b
@@ -102,7 +102,7 @@ RECORDS        = build/records
 RECORD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 RECORD_RUNS    = $(RECORD_CORNERS:%=$(RECORDS)/model_%/done) $(RECORD_CORNERS:%=$(RECORDS)/lo_sweep_%/done)
 
-$(RECORDS)/model_%/done: | layout
+$(RECORDS)/model_%/done: | extracted
 	$(SIM) model --corner $* --out $(RECORDS)/model_$*
 	touch $@
 
@@ -110,7 +110,7 @@ $(RECORDS)/lo_sweep_%/done:
 	$(SIM) lo_sweep --corner $* --out $(RECORDS)/lo_sweep_$*
 	touch $@
 
-$(RECORDS)/match_response_%/done: | layout
+$(RECORDS)/match_response_%/done: | extracted
 	signoff sim benches/records.toml match_response --corner $* --out $(RECORDS)/match_response_$*
 	touch $@
 
@@ -132,7 +132,7 @@ record_simulators: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done
 	$(PYTHON) scripts/model_records.py simulators --runs $(RECORDS) --dbm -58.3
 
 # One chain on transistors, about 25 CPU-minutes
-chain_blocker: | layout
+chain_blocker: | extracted
 	signoff sim benches/records.toml chain_blocker --corner tt --out $(RECORDS)/chain_blocker
 
 # ------------------------------------------------------------------------------
@@ -147,17 +147,19 @@ build:
 	iverilog -g2012 -s model_if_tb -o build/rtl/model_if.vvp $(MODEL) benches/model_if_tb.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/lo_cal.sv; synth -top lo_cal; check -assert"
 
-# The receiver simulates Magic's extraction with parallel fingers merged.
 layout:
-	mkdir -p build/gds build/extracted
+	mkdir -p build/gds
 	$(PYTHON) layout/ifamp.py build/gds/ifamp.gds
+
+# The receiver simulates Magic's extraction with parallel fingers merged.
+extracted: layout
 	signoff extract signoff/ifamp.toml ifamp
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ifamp.spice build/extracted/ifamp_fingers.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	@status=0; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -167,4 +169,4 @@ signoff: layout
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-check: build layout test signoff pending
+check: build extracted test signoff pending

@@ -102,7 +102,7 @@ The rows on the model are listed below.
 | model_gain    | model.if_gain_error_db | at most 1 dB    | the specification                                             |
 | model_hp_pole | model.f_hp_mhz         | at most 1.25 MHz | project; five poles at 1.25 MHz lose 1.3 dB at the 5 MHz band edge |
 
-The planted fault `tests/faults/split_tail_cap.patch` draws the split-tail capacitor of stage 1 with a tenth of its area in the layout script. On the patched copy the least IF gain from 5 to 50 MHz fell to 38.1 to 40.3 dB, below 40 dB at four corners (the if_gain fault entry of `signoff run --only faults -j 2`, which was stopped once that entry had ended), and the fitted if_hp_mhz rose to 1.81 (tt), 1.43 (ss_cold), 1.36 (ss_hot), 2.33 (ff_cold) and 2.34 MHz (ff_hot) against at most 1.25 MHz (`signoff sim` of the model bench on the patched copy, extracted IF amplifier). The fault entry on model_hp_pole was not run by `signoff run`, because that run first simulates every row of the specification without the fault. The five identical stages also follow the faulted amplifier less well, and the model's gain error rose to 0.83 to 1.12 dB.
+The planted fault `tests/faults/split_tail_cap.patch` enters the split-tail capacitor of stage 1 with a tenth of its area, in the schematic and the layout script alike, so that the patched layout still matches its schematic and the receiver can simulate its merged extraction (see the IF amplifier layout note, section 6). A layout-only slip of the same kind is refused by that match before any bench runs. With the first form of the patch, on the layout script alone and with Magic's netlist simulated directly, on the patched copy the least IF gain from 5 to 50 MHz fell to 38.1 to 40.3 dB, below 40 dB at four corners (the if_gain fault entry of `signoff run --only faults -j 2`, which was stopped once that entry had ended), and the fitted if_hp_mhz rose to 1.81 (tt), 1.43 (ss_cold), 1.36 (ss_hot), 2.33 (ff_cold) and 2.34 MHz (ff_hot) against at most 1.25 MHz (`signoff sim` of the model bench on the patched copy, extracted IF amplifier). The fault entry on model_hp_pole was not run by `signoff run`, because that run first simulates every row of the specification without the fault. The five identical stages also follow the faulted amplifier less well, and the model's gain error rose to 0.83 to 1.12 dB.
 
 The model's own equations are tested in `tests/test_model.py`: the IF path's gain at 5, 25 and 100 MHz against the fitted five-stage response, the detector step and slicer states under a limiting burst, the output noise against the input density over the response, and a garbled or missing parameter file. `tests/test_model_fit.py` tests the fits and measures with known answers.
 
