@@ -34,7 +34,7 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (capacitance only, from `layout/ifamp.py`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured or not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
+The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (Magic's extraction of `layout/ifamp.py`, capacitance only, with parallel fingers merged by `make extracted`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured or not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | lo_step | at most 20 | 16.13 | MHz | ff_cold | lo_sweep | met on the schematic |
 | prescaler_divide | at least 15.9, at most 16.1 | 16 |  | tt fin_ghz=2.2 | prescaler | met on the schematic |
 | if_gain | at least 40 | 42.011 | dB | ss_cold | ifamp_ac | met on the schematic |
-| if_offset | at most 40 | 12.05 | mV | ss_cold sample 16 | ifamp_offset | met on the schematic |
+| if_offset | at most 40 | 13.338 | mV | ff_hot sample 11 | ifamp_offset | met on the schematic |
 | if_noise | at most 150 | 90.046 | uV | ss_hot | ifamp_noise | met on the schematic |
 | rf_noise_figure | at most 10 | 4.1414 | dB | ff_hot | rf_noise | met on the schematic |
 | rf_stability | at least 45 | 107.64 | deg | ss_cold | rf_stb | met on the schematic |
@@ -60,7 +60,7 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | sensitivity_estimate | at most -70 | -66.2 | dBm | ff_cold | sens | missed on the schematic (stretch) |
 | chain_decode_55 | at most 0 | 0 | bits | tt prf_dbm=-55 | chain | met on the schematic (stretch) |
 | noisy_zeros | at most 0 | 0 | bits | tt | chain_noisy | met on the schematic |
-| if_output_noise | at most 40 | 21.71 | mV | tt | chain_noisy | met on the schematic |
+| if_output_noise | at most 40 | 19.98 | mV | tt | chain_noisy | met on the schematic |
 | first_bit_margin | at least 100 | 269.3 | ns | ss_hot prf_dbm=-50 | chain | met on the schematic |
 | lo_leak | at most 20 | 4.413 | mV | ff_hot | lo_leak | met on the schematic |
 | prescaler_range_low | at least 15.9, at most 16.1 | 16 |  | tt | prescaler_range | met on the schematic |
@@ -80,9 +80,9 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | input_match | at most -10 | -11.95 | dB | ss_cold | rf_input | met on the schematic |
 | detector_step | at least 2 | 2.4956 |  | ss_hot | envdet_step | met on the schematic |
 | slicer_tail | at least 0.15 | 0.22275 | V | ss_cold | envdet_step | met on the schematic |
-| detector_step_mismatch | at least 2 | 2.305 |  | ss_hot sample 3 | envdet_step | met on the schematic |
-| slicer_hysteresis_low | at least 10 | 17.104 | mV | ff_cold sample 2 | envdet_step | met on the schematic |
-| slicer_hysteresis_high | at most 40 | 32.35 | mV | ss_cold sample 1 | envdet_step | met on the schematic |
+| detector_step_mismatch | at least 2 | 2.3732 |  | ss_hot sample 3 | envdet_step | met on the schematic |
+| slicer_hysteresis_low | at least 10 | 17.638 | mV | ff_cold sample 7 | envdet_step | met on the schematic |
+| slicer_hysteresis_high | at most 40 | 28.825 | mV | ss_cold sample 5 | envdet_step | met on the schematic |
 | if_gain_floor | at least 40 | 43.479 | dB | ss_cold | ifamp_ac | met on the schematic |
 | if_gain_ceiling | at most 47 | 46.878 | dB | ff_hot | ifamp_ac | met on the schematic |
 | model_hp_pole | at most 1.25 | 0.9804 | MHz | ff_cold | model | met on the schematic |
@@ -102,48 +102,56 @@ The chain bench at each corner gave the figures below in the same run. The data 
 
 | Corner | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Recovery (ns) | First bit margin (ns) | Bench time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 114 | 2413.16 | 0 | 1.4894 | 99.0 | 643.4 | 456.6 | 2464 |
-| ss_cold | 454 | 2415.32 | 0 | 1.3094 | 106.8 | 812.9 | 287.1 | 2279 |
-| ss_hot | 397 | 2414.75 | 0 | 1.4068 | 106.3 | 830.7 | 269.3 | 2287 |
-| ff_cold | 23 | 2421.67 | 0 | 1.5712 | 82.4 | 478.6 | 621.4 | 2611 |
-| ff_hot | 21 | 2420.25 | 0 | 1.7192 | 74.9 | 487.1 | 612.9 | 2493 |
-| tt -55 | 114 | 2413.16 | 0 | 1.4870 | 103.2 | 643.4 | 456.6 | 2174 |
+| tt | 114 | 2413.16 | 0 | 1.4894 | 99.0 | 643.4 | 456.6 | 1710 |
+| ss_cold | 454 | 2415.32 | 0 | 1.3094 | 106.8 | 812.9 | 287.1 | 1639 |
+| ss_hot | 397 | 2414.75 | 0 | 1.4068 | 106.3 | 830.7 | 269.3 | 1643 |
+| ff_cold | 23 | 2421.67 | 0 | 1.5712 | 82.4 | 478.6 | 621.4 | 1845 |
+| ff_hot | 21 | 2420.25 | 0 | 1.7192 | 74.9 | 487.1 | 612.9 | 1783 |
+| tt -55 | 114 | 2413.16 | 0 | 1.4870 | 103.2 | 643.4 | 456.6 | 1530 |
 
 The runs at the crossed corners and under mismatch, with the misses that stand in `signoff/pending`, are in the note "limenrx corners, crossings and mismatch".
 
 ### 2.1 CI time
 
-The last whole CI run (`.ci/run` in a clean clone of the commit that added the model records, 8 cores) took 89.3 minutes of wall time on this machine, and a model-records process shared it for the first 30 minutes. It passed: SIGNOFF PASS for the IF amplifier, and SIGNOFF OPEN for the receiver with all 55 spec items met, the four faults caught and the two lo_drift goals open. This machine runs the same decks about twice as slowly as the one that ran the previous whole run in 47.4 minutes: the unchanged 64 ns ring record of the chain's search took 38 s alone here against about 22 s a code there, and every bench below took 1.7 to 2.3 times its time there. The run therefore does not show the 45 minutes that a CI run must stay under, and that bound stays open until a run on the landing machine shows it.
+The last whole CI run (`.ci/run` in a clean clone of commit 67612ab, 8 cores, with the machine to itself) took 61.0 minutes of wall time on this machine. It passed: SIGNOFF PASS for the IF amplifier, and SIGNOFF OPEN for the receiver with all 55 spec items met, the four faults caught and the two lo_drift goals open. The 45 minutes that a CI run must stay under are not met. The run before it, of the commit that added the model records, took 89.3 minutes here.
 
-signoff starts the runs in the order of the rows, with the locked rows first (checked with a small configuration of sleeping command benches). The five -50 dBm chain runs start first, and the -55 dBm chain (the last locked row) and the noisy chain (the project's first row) only when they end, so a whole run is at least two chain runs long. Since the previous run, the chain's ring records end at 48 ns in place of 64 ns, which cut the search from about 350 s to 284 to 344 s here with the same codes, the pattern starts at 900 ns in place of 1000 ns, the chain runs with KLU, and envdet_step's time step is capped at 1 ns in place of 0.2 ns, which moved every figure at tt by less than 0.6% and cut the run to a third. The chain's figures are those of the previous run within 1.2 ns of data delay. The model bench, its fault and the OpenROAD flow (about 11 CPU-minutes, 8 minutes of wall time) were added. The chain's transient keeps its 20 ps step, because a 40 ps step moved the -55 dBm result (see the failure note on the chain time step).
+The run is two chain runs long. signoff starts the runs in the order of the rows, with the locked rows first (checked with a small configuration of sleeping command benches). The five -50 dBm chain runs start first and took 27 to 31 minutes. The -55 dBm chain, the last locked row, started when they ended, 31 minutes into the receiver's run, and took 26 minutes with its search. The noisy chain, the project's first row, started with it and ended first, and every other bench ended earlier. A whole run within 45 minutes on this machine needs a chain run of about 20 minutes.
 
-The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run on this machine) is listed below, with the whole bench over its corners, samples and parameters. The faults' reruns (218 s of wall time) are not in it.
+The changes since the previous run are listed below.
+
+- The receiver's benches simulate the IF amplifier's extraction with its parallel fingers merged (92 MOS devices as 26, see the IF amplifier layout note). The chain gave the same codes, supply currents and data delays as in the previous run to every printed digit, and its transients took 1433 to 1598 s at -50 dBm against 1985 to 2276 s. Part of that came from the machine, which the previous run shared with a records process for its first 30 minutes (the unchanged search took 202 to 247 s against 284 to 335 s). The first 400 ns of the tt transient, run alone on both netlists, took 20% less CPU on the merged one. The mismatch rows draw their samples on the merged devices, so their worst samples moved (if_offset 13.34 mV at ff_hot against 12.05 mV at ss_cold).
+- sens_gain runs with a 12 ps step in place of 4 ps, which moved the front end's gain by 0.02 dB at tt and cut the sens bench from 266 s to 50 s.
+- The start-up record ends at 800 ns in place of 1 us, 230 ns after the slowest corner is ready, and a block that has not settled by then fails the bench instead of printing a lower bound. startup, mixer_conv, lo_leak and sens_gain run with KLU. Their figures are those of the previous run.
+
+A chain started from the ring's metastable point would need no recovery from the LO start and could start its pattern about 500 ns earlier, but that operating point left the mixer servo in a stuck state (see the failure note on the chain's balanced start), so the chain keeps its start. The lo_sweep windows stay at 4.4 ns, because the lowest codes at ss_cold need them to show four edges (failure note on the sweep window).
+
+The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run on this machine) is listed below, with the whole bench over its corners, samples and parameters. The faults' reruns (162 s of wall time) are not in it. The benches used 376 CPU-minutes in all, against 582 in the previous run and the 200 that would let a two-core machine finish CI within two hours.
 
 | Bench | One run at tt (s) | Runs | All runs (CPU-min) |
 |---|---|---|---|
-| chain | 2464 | 6 | 238.5 |
-| lo_sweep | 883 | 5 | 69.3 |
-| mixer_conv | 689 | 5 | 59.5 |
-| startup | 759 | 5 | 58.4 |
-| chain_noisy | 2287 | 1 | 38.1 |
-| lo_leak | 354 | 5 | 29.3 |
-| sens | 266 | 5 | 23.4 |
-| prescaler_range | 143 | 5 | 11.8 |
-| envdet_step | 16 | 55 | 11.7 |
-| flow | 643 | 1 | 10.7 |
-| prescaler |  | 30 | 10.0 |
-| model | 121 | 5 | 8.4 |
-| mix_start | 16 | 25 | 7.8 |
-| ifamp_offset |  | 150 | 2.5 |
-| g_loop_fast |  | 30 | 1.0 |
-| rf_noise | 6 | 5 | 0.3 |
-| logic | 15 | 1 | 0.3 |
-| rf_input | 4 | 5 | 0.2 |
-| g_loop | 3 | 5 | 0.2 |
+| chain | 1711 | 6 | 169.2 |
+| lo_sweep | 719 | 5 | 60.5 |
+| chain_noisy | 1579 | 1 | 26.3 |
+| mixer_conv | 289 | 5 | 24.8 |
+| startup | 290 | 5 | 24.3 |
+| lo_leak | 291 | 5 | 22.7 |
+| prescaler |  | 30 | 9.7 |
+| prescaler_range | 108 | 5 | 9.5 |
+| flow | 506 | 1 | 8.4 |
+| sens | 50 | 5 | 5.1 |
+| envdet_step | 6 | 55 | 4.5 |
+| model | 53 | 5 | 4.5 |
+| mix_start | 7 | 25 | 3.4 |
+| ifamp_offset |  | 150 | 1.6 |
+| g_loop_fast |  | 30 | 0.6 |
+| logic | 15 | 1 | 0.2 |
+| rf_noise | 3 | 5 | 0.2 |
+| rf_input | 2 | 5 | 0.1 |
 | rf_stb | 2 | 5 | 0.1 |
+| g_loop | 1 | 5 | 0.1 |
 | ifamp_noise | 1 | 5 | 0.1 |
-| ifamp_ac | 1 | 5 | 0.1 |
-| all | | 364 | 582 |
+| ifamp_ac | 1 | 5 | 0.0 |
+| all | | 364 | 376 |
 
 ## 3 Commands
 
@@ -153,7 +161,8 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, 
 |-----------------|--------------------------------------------------------------------------------------------------|
 | `make chain`    | the LO search, then the whole receiver on transistors decoding 0 1011 0 from -50 dBm at the typical corner |
 | `make check`    | the unit tests, `signoff run` on every configuration in `signoff/`, and the pending list (the same as CI) |
-| `make layout`   | draws the IF amplifier into `build/gds/ifamp.gds`, which `make check` does before sign-off          |
+| `make layout`   | draws the IF amplifier into `build/gds/ifamp.gds`                                                   |
+| `make extracted` | extracts that layout with `signoff extract` and merges its parallel fingers into `build/extracted/ifamp_fingers.spice`, which the receiver simulates and `make check` builds before sign-off |
 | `make lo_sweep_mismatch` | lo_sweep with 5 fixed-seed mismatch samples at ss_cold and ff_cold, too long for CI |
 | `make lo_drift_temperature CORNER=tt CODE=114 TEMPS=17,37` | lo_drift holding CODE while signoff sets each of TEMPS at CORNER |
 | `make chain_mismatch` | the chain with 3 fixed-seed mismatch samples at ss_cold, too long for CI, recorded in `doc/corners.md` |
@@ -185,7 +194,7 @@ The folders are listed below.
 | `rtl/`, `model/` | search logic and the real-number model                                 |
 | `flow/`          | OpenROAD flow configuration and constraints of the search logic        |
 | `layout/`        | the IF amplifier's layout script and the script for the layout pictures |
-| `scripts/`       | measurement code                                                       |
+| `scripts/`       | measurement code and the netlist and table scripts                     |
 | `tests/`         | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`       | configuration, locked limits and corners, pending list                 |
 | `doc/`           | design review table, block notes, design failures                      |

@@ -123,4 +123,6 @@ The IF output is 3.1 to 5.3 mV peak against the 8 to 12 mV of the gain plan. The
 
 The mixer draws 241 uA at tt (217 to 266 uA over the corners, mixer_conv in the CI run, schematic) against a 160 uA budget, of which about 90 uA feed the replica, the local P bias and the servo.
 
-mix_start and rf_noise are the mixer benches with a mismatch run (section 2). The whole-receiver chain under mismatch (make chain_mismatch, three samples at ss_cold) decoded no '1' in two samples with the one-finger replica and has not been rerun with the eight-finger one.
+mix_start and rf_noise are the mixer benches with a mismatch run (section 2). The whole-receiver chain under mismatch (make chain_mismatch, three samples at ss_cold) decoded no '1' in two samples with the one-finger replica, and again in two samples with the eight-finger one. The operating points of those runs show the servo in its normal state (start low, yhold near 0.75 V), so the cause lies later in the transient and is not found yet.
+
+The servo has a second stable state once the power-up phases are over. With node g near the supply and the gain stage's PMOS off, the pair drives ya and yhold to 0 V, and the start-up aid, which charges yhold only while fast is low, cannot lift it. A chain run whose operating point left both LO phases low reached that state and decoded nothing (see the failure note on the chain's balanced start). A power-up from 0 V does not reach it, but a supply dip or a stopped LO after the power-up phases might, and no bench covers either yet.
