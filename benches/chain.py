@@ -25,7 +25,7 @@ from scripts.waveform import noise_sigma, window_rms  # noqa: E402
 PATTERN   = [0, 1, 0, 1, 1, 0]
 NOISY     = [0, 1, 0, 0]
 BIT_NS    = 500.0
-START_NS  = 900.0
+START_NS  = 300.0
 EDGE_NS   = 10.0
 HOLD_NS   = 200.0
 SOURCE_R  = 50.0
@@ -33,9 +33,16 @@ NOISE_TS  = 100e-12
 BOLTZMANN = 1.380649e-23
 MAX_CODES = 12
 
-# The operating point leaves the ring at its metastable point, so its two
-# phases are held apart until the transient starts.
+# The operating point leaves the ring at its metastable point, so the search
+# runs hold its two phases apart until the transient starts.
 KICK = ".ic v({prefix}xring.a0)=0 v({prefix}xring.b0)={vdd}"
+
+# The receiver run holds both phases high instead, so both mixer switches
+# conduct and the IF amplifier starts balanced, with b0 a little lower so the
+# ring leaves in its differential mode. With one switch on the IF amplifier
+# takes up to 830 ns to recover from the LO start, and at the metastable point
+# both are off and the mixer servo locks up (failure note on the balanced start).
+RX_KICK = ".ic v(xrx.xring.a0)={vdd:.4g} v(xrx.xring.b0)={low:.4g}"
 
 
 def code_drivers(code):
@@ -107,6 +114,7 @@ def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
     """Template values of the receiver deck, and its stop time in ns."""
     (folder / "code.spice").write_text(code_drivers(code) + "\n")
     stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
+    vdd = float(os.environ["SIGNOFF_VDD"])
     values = common_values(folder)
     values.update({
         "VS_PEAK":  f"{source_peak(prf_dbm):.6g}",
@@ -115,7 +123,7 @@ def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
         "STOP":     f"{stop_ns:.0f}n",
         "NOISE":    noise_source(noise_figure_db),
         "BLOCKER":  blocker_source(blocker_dbm, blocker_offset_mhz, f_lo_mhz, pattern),
-        "KICK":     KICK.format(prefix="xrx.", vdd=float(os.environ["SIGNOFF_VDD"])),
+        "KICK":     RX_KICK.format(vdd=vdd, low=0.8 * vdd),
         "SAVE":     save,
         "WRITE_OUTPUTS": write,
     })
@@ -197,9 +205,9 @@ def main():
     threshold = figures["vdd_v"] / 2
     errors = bit_errors(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold, HOLD_NS * 1e-9)
     rising, falling = edge_delays(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold)
-    # The LO's start steps the mixer output and the IF amplifier limits while
-    # its high-pass poles settle. The pattern starts well after that, and the
-    # first bit's margin is how long before its hold window data went low.
+    # Any step of the mixer output at the LO's start makes the IF amplifier
+    # limit while its high-pass poles settle. The first bit's margin is how
+    # long before its hold window data went low after that.
     first_one = START_NS + pattern.index(1) * BIT_NS
     try:
         recovered = recovery_time(times, volts, threshold, first_one * 1e-9)

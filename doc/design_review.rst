@@ -203,7 +203,7 @@ failing case.
        50 MHz (-60.1 dBm at 12.8 MHz above the LO).
      - ``make selectivity`` (model, tt); ``make chain_blocker``, the
        chain at tt with a second carrier 12.8 MHz above the LO at -60.1 dBm
-       during the '0' bits, has not been run yet
+       during the '0' bits, which decoded every bit with no '0' read as '1'
    * - R21
      - The chain's first '0' bit cleared its hold window by 22 ns at
        ss_cold, because the IF amplifier limits for about 0.8 us after the

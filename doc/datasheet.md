@@ -246,7 +246,7 @@ A carrier 2 to 80 MHz from the LO on either side is read as '1' from -61 to -56 
 
 *Figure 5. Level of a second carrier that makes a '0' read '1' against its offset from the LO (make selectivity, model at tt).*
 
-The transistor point for this curve is the chain at tt with a second carrier 12.8 MHz above the searched LO during the '0' bits, at the model's level of -60.1 dBm (`make chain_blocker`, bench chain_blocker of `benches/records.toml`). It has not been run yet, so the curve is not yet checked against the transistors.
+The transistor point for this curve is the chain at tt with a second carrier 12.8 MHz above the searched LO during the '0' bits, at the model's level of -60.1 dBm (`make chain_blocker`, bench chain_blocker of `benches/records.toml`). In that run the receiver decoded every bit and read no '0' as '1', so on the transistors the level at +12.8 MHz lies above the model's -60.1 dBm, and the curve is on the safe side at that point (section 6 of the model records note).
 
 ## 11 Bit error rate
 

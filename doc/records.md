@@ -12,7 +12,7 @@ Each corner's model bench (`signoff sim signoff/limenrx.toml model --corner C`) 
 | `make ber`               | error-free level at every corner, then the BER at tt and the worst one  | all five         | `doc/records/ber.csv`          | `doc/ber.png`         |
 | `make selectivity`       | second-carrier level against offset from the LO                         | tt               | `doc/records/selectivity.csv`  | `doc/selectivity.png` |
 | `make record_simulators` | one record in Icarus and in Verilator                                   | tt               | `doc/records/simulators.csv`   |                       |
-| `make chain_blocker`     | the chain on transistors with a second carrier at +12.8 MHz             | tt               | not run                        |                       |
+| `make chain_blocker`     | the chain on transistors with a second carrier at +12.8 MHz             | tt               | section 6                      |                       |
 
 The tables are written by `scripts/model_records.py` and the plots by `scripts/record_plots.py`. They are generated files, refreshed only by their targets.
 
@@ -145,7 +145,9 @@ In a one-off comparison with the noise off, both simulators gave the same IF, IF
 
 ## 6 Transistor point
 
-The model's level at +12.8 MHz is -60.1 dBm, the tripping end of its last 0.1 dB bracket. `benches/records.toml` adds the bench chain_blocker, which runs `benches/chain.py --blocker-dbm -60.1 --blocker-offset-mhz 12.8` at tt, and `make chain_blocker` runs it into `build/records/chain_blocker` (about 25 CPU-minutes). It has not been run. Its zero_errors figure counts the chain's three '0' bits read as '1'. A count above zero puts the transistors' level at or below the model's, and a zero count puts it above.
+The model's level at +12.8 MHz is -60.1 dBm, the tripping end of its last 0.1 dB bracket. `benches/records.toml` adds the bench chain_blocker, which runs `benches/chain.py --blocker-dbm -60.1 --blocker-offset-mhz 12.8` at tt, and `make chain_blocker` runs it into `build/records/chain_blocker` (about 25 CPU-minutes). Its zero_errors figure counts the chain's three '0' bits read as '1'. A count above zero puts the transistors' level at or below the model's, and a zero count puts it above.
+
+The run (`make chain_blocker` at commit 67612ab, pattern from 900 ns, IF amplifier extracted) searched code 114 (2413.2 MHz), put the second carrier at 2426.0 MHz and decoded every bit with no '0' read as '1' (zero_errors 0, bit errors 0). The largest data delay rose to 141.5 ns from 99.0 ns without the second carrier, and the supply current was 1.49 mA. So the transistors' level at +12.8 MHz lies above -60.1 dBm, and the model's curve is on the safe side there by a margin that this one run does not measure. The run took 1472 s, 208 s of it for the search, on a machine shared with other simulations.
 
 ## 7 CPU time
 

@@ -4,4 +4,4 @@ To shorten the chain transient, the receiver run was started with no initial con
 
 In that operating point node g sits at 1.64 V with the mixer core off, and the servo's pair has pulled ya and yhold to 0 V, so the gain stage's PMOS is off. start is high, but fast is also high, because prime is charged in a DC solution, and the start-up aid only charges yhold while fast is low. Nothing lifts yhold when the LO starts, and the servo stays there. A power-up from 0 V passes through the power-up phase and never reaches this state (startup, mix_start).
 
-The chain keeps the ring's phases held at 0 and vdd in its operating point, which leaves one mixer switch on, and its pattern at 900 ns. The state is a second stable point of the servo once the power-up phases are over: with node g near the supply and the gain stage off, the final loop cannot bring it back. It is recorded with the start-up after supply dips, which is still open.
+The chain now holds both ring phases high in its operating point (a0 at vdd, b0 at 0.8 vdd), so both mixer switches conduct. The servo starts in its normal state, the ring leaves in its differential mode within 20 ns, data stays low from 0 ns, and the pattern starts at 300 ns (chain at every corner, -50 dBm, and at tt, -55 dBm, all decoded). The state is a second stable point of the servo once the power-up phases are over: with node g near the supply and the gain stage off, the final loop cannot bring it back. It is recorded with the start-up after supply dips, which is still open.
