@@ -209,9 +209,12 @@ failing case.
        ss_cold, because the IF amplifier limits for about 0.8 us after the
        LO starts, and failed in a mismatch sample.
      - Major
-     - The pattern starts at 900 ns, and the chain prints the recovery time
-       and the first bit's margin (287 ns at ss_cold, the least of the
-       last runs).
+     - The chain holds both ring phases high in its operating point, so
+       both mixer switches conduct and the LO's start does not step the
+       IF amplifier. Data stays low from 0 ns at every corner, the pattern
+       starts at 300 ns, and the chain prints the recovery time and the
+       first bit's margin (500 ns at every corner). With the phases held
+       apart the recovery took 479 to 831 ns.
      - ``first_bit_margin`` (chain, every corner, at least 100 ns) and the
        chain's mismatch make target
 
