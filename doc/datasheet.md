@@ -172,17 +172,17 @@ The supply current of each block while the receiver decodes at tt is listed belo
 
 | Block             | Current (uA) | Budget (uA)  |
 |-------------------|--------------|--------------|
-| bias              | 107.2        | 60           |
-| mixer             | 236.1        | 160          |
-| ring              | 763.3        | 600          |
+| bias              | 107.1        | 60           |
+| mixer             | 237.3        | 160          |
+| ring              | 763.1        | 600          |
 | prescaler         | 88.5         | 250          |
-| ifamp             | 238.9        | 240          |
+| ifamp             | 239.0        | 240          |
 | envdet            | 27.6         | 30           |
 | slicer            | 17.6         | 30           |
-| Sum of the blocks | 1479.2       | 1370         |
-| Total from vdd    | 1489.4       | 2000 (limit) |
+| Sum of the blocks | 1480.2       | 1370         |
+| Total from vdd    | 1490.4       | 2000 (limit) |
 
-The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. It equals the chain's supply_current figure at tt (1.4894 mA) in the last whole sign-off run. The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own, so the total keeps about 25% of the 2.0 mA limit.
+The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. It equals the chain's supply_current figure at tt (1.4904 mA) in the last whole sign-off run. The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own, so the total keeps about 25% of the 2.0 mA limit.
 
 ## 8 LO drift and supply window
 
@@ -218,7 +218,7 @@ The loaded ring's frequency at every code is shown below with the step between a
 
 ### 9.3 Receiver waveforms
 
-The whole receiver decoding 0 1011 0 from -50 dBm at tt is shown below. The LO starts at 0 ns at the searched code, and in this run the pattern started at 1000 ns, after the IF amplifier had recovered from the LO's start. The chain bench now starts the pattern at 900 ns, which leaves the first bit 287 ns of margin at ss_cold, the slowest recovery.
+The whole receiver decoding 0 1011 0 from -50 dBm at tt is shown below (chain_waves at tt, commit f906e97, IF amplifier extracted). The LO starts at 0 ns at the searched code from an operating point in which both mixer switches conduct, so the IF output stays quiet from the start, and the pattern starts at 300 ns.
 
 ![Receiver waveforms at tt](chain_waves.png)
 
