@@ -213,8 +213,9 @@ failing case.
        both mixer switches conduct and the LO's start does not step the
        IF amplifier. Data stays low from 0 ns at every corner, the pattern
        starts at 300 ns, and the chain prints the recovery time and the
-       first bit's margin (500 ns at every corner). With the phases held
-       apart the recovery took 479 to 831 ns.
+       first bit's margin (500 ns at every corner, whole CI run of commit
+       f906e97, IF amplifier extracted). With the phases held apart the
+       recovery took 479 to 831 ns (whole CI run of commit 638a582).
      - ``first_bit_margin`` (chain, every corner, at least 100 ns) and the
        chain's mismatch make target
 

@@ -54,7 +54,7 @@ def parse_mos(line):
             raise NetlistError(f"MOS card without {key}: {line}")
     for key in AREAS:
         params[key] = float(params.get(key, 0.0))
-    count = float(params.pop("m", 1)) if "m" in params else 1.0
+    count = float(params.pop("m", 1))
     params.pop("mult", None)
     return {"name": words[0], "drain": words[1], "gate": words[2], "source": words[3],
             "bulk": words[4], "model": words[5], "params": params, "count": count}

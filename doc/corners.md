@@ -112,6 +112,6 @@ The IF, detector and slicer figures come from runs on the extracted IF amplifier
 
 The chain under mismatch (`make chain_mismatch`, run again with the eight-finger replica and the pattern from 900 ns) still decodes no '1' in samples 1 and 3 at ss_cold (bit error mask 22, the three '1' bits), while sample 2 and the nominal run decode every bit. Every sample draws 1.221 to 1.226 mA against 1.309 mA nominal, and the search keeps codes 441 to 460 (2414.5 to 2415.4 MHz). Short benches with three samples at ss_cold hold (gain NMOS current 130 to 157 uA and node g within 6.4 mV of vg_ref in rf_noise, servo loop gain 795 or more in g_loop, IF gain 40.2 dB or more in ifamp_ac, detector step 2.38 times the trip or more in envdet_step), so the cause lies in the chain's own run. The draws of a sample differ between benches, because each bench holds other devices.
 
-Five runs narrowed the cause. First, the ring in the receiver deck of samples 1 and 3 runs at 2414.61 and 2415.35 MHz (60 ns of each sample's chain deck at a 10 ps step, read at lo_div), within 0.1 MHz of what their searches measured, so the searched code is right. Second, 1.9 us of the chain of sample 1 and of the nominal run at ss_cold, with the earlier start (ring phases held at 0 and vdd) and the mixer and IF nodes saved, show node g 250 mV above vg_ref from about 500 ns on in sample 1, against 20 to 40 mV in the nominal run, while the servo's held output (yhold) stays within 20 mV of its operating point. In that run the IF swing into the amplifier during a '1' is 7.4 mV peak to peak against 13.1 mV, the limited output 360 mV against 860 mV, and the detector's step 36 to 40 mV against 120 mV, which the slicer does not take as a '1'. Third, the chain with its new start (both ring phases high in the operating point, pattern from 300 ns) again decodes no '1' in samples 1 and 3 (recovery 363 and 399 ns) and every bit in sample 2 and the nominal run.
+Five runs narrowed the cause, each on the sample's own chain deck (IF amplifier extracted, other blocks schematic). First, the ring in the receiver deck of samples 1 and 3 runs at 2414.61 and 2415.35 MHz (60 ns of each sample's chain deck at a 10 ps step, read at lo_div), within 0.1 MHz of what their searches measured, so the searched code is right. Second, 1.9 us of the chain of sample 1 and of the nominal run at ss_cold, with the earlier start (ring phases held at 0 and vdd) and the mixer and IF nodes saved, show node g 250 mV above vg_ref from about 500 ns on in sample 1, against 20 to 40 mV in the nominal run, while the servo's held output (yhold) stays within 20 mV of its operating point. In that run the IF swing into the amplifier during a '1' is 7.4 mV peak to peak against 13.1 mV, the limited output 360 mV against 860 mV, and the detector's step 36 to 40 mV against 120 mV, which the slicer does not take as a '1'. Third, the chain with its new start (both ring phases high in the operating point, pattern from 300 ns) again decodes no '1' in samples 1 and 3 (recovery 363 and 399 ns) and every bit in sample 2 and the nominal run.
 
 Two more runs of samples 1 and 3, with the new start and the pattern moved to 1.8 us (4.8 us of transient each, one ngspice run of each sample's chain deck), tested whether node g was the cause. With the servo's phases over in the operating point, as in the chain, node g rose to 268 and 224 mV above vg_ref by 1 us and was back within 41 mV by 4.8 us. With prime and timer held at 0 V in the operating point, so that the servo ran its power-up and settling phases while the LO started, as it does in use, node g stayed within 15 mV of vg_ref from 500 ns on. Both samples still decoded no '1' in both runs, and drew 1.22 mA. So node g's excursion is not the cause. In the second of these runs of sample 1, with the IF nodes saved, the IF swing into the amplifier during a '1' is 6.8 mV peak to peak, the amplifier's output 358 mV peak to peak and the detector's step 30 mV, against 13.1 mV, 860 mV and 120 mV in the nominal run with the earlier start, so both the front end's gain and the IF amplifier's output swing are lower under this sample's draws. Which devices set that has not been found yet. The miss stays in `signoff/pending`.

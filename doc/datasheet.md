@@ -77,7 +77,7 @@ The supply and the 10 uA bias current must rise within 3 us. The bias reference,
 
 The mixer servo runs two timed start-up phases. It is faster than its final loop until the settling phase ends, 6.1 to 9.0 us after the supply (mix_start, schematic, in section 2 of the note "Current-reused mixer"). Both phases end long before the first search ends, so start can be asserted as soon as rst_n is released after the supply is up.
 
-In the chain bench the LO starts at 0 ns at the searched code, from an operating point in which both mixer switches conduct, and data stays low from the start at every corner (chain, every corner, IF amplifier extracted). When the LO starts with one switch on and one off, the IF amplifier limits while its high-pass poles settle, and data is not valid for 479 to 831 ns (chain with that start, whole sign-off run of commit 638a582). In use the LO runs through the whole search before the receiver listens, and the kept code is the last trial code or the code below it. The receiver's response to that last code change has not been simulated.
+In the chain bench the LO starts at 0 ns at the searched code, from an operating point in which both mixer switches conduct, and data stays low from the start at every corner (chain in the whole CI run of commit f906e97, IF amplifier extracted, other blocks schematic). When the LO starts with one switch on and one off, the IF amplifier limits while its high-pass poles settle, and data is not valid for 479 to 831 ns (chain with that start, whole sign-off run of commit 638a582). In use the LO runs through the whole search before the receiver listens, and the kept code is the last trial code or the code below it. The receiver's response to that last code change has not been simulated.
 
 ## 6 Electrical characteristics
 
