@@ -92,13 +92,14 @@ def test_case_run_known_answer(config_rows):
 def test_main_rewrites_only_the_marked_section(tmp_path):
     datasheet = tmp_path / "sheet.md"
     shutil.copy(CASES / "datasheet_doc.md", datasheet)
-    main([str(RUN), "--label", "a case run", "--config", "datasheet_config.toml", "--root", str(CASES),
+    main([str(RUN), "--label", "the case run of commit 1a2b3c4", "--config", "datasheet_config.toml", "--root", str(CASES),
           "--datasheet", str(datasheet)])
     text = datasheet.read_text()
     rows = {" ".join(line.split()) for line in text.splitlines()}
     assert text.startswith("# Sheet\n\nText before.\n\n" + BEGIN)
     assert text.endswith(END + "\n\nText after.\n")
     assert "old table" not in text
+    assert "written by the case run of commit 1a2b3c4." in text and str(RUN) not in text
     assert "| if_gain | Least differential gain of the IF amplifier from 5 to 50 MHz | at least 40 | " \
            "42.011 | 44.064 | dB | ss_cold | ifamp extracted | ifamp_ac | met |" in rows
     assert "| input_cap | Input_cap | at most 80 | 81.5 | 33.1 | fF | ss_cold | schematic | rf_input | missed |" in rows
@@ -172,3 +173,11 @@ def test_markers_must_pair(text):
 def test_run_needs_a_label(tmp_path):
     with pytest.raises(SystemExit):
         main([str(RUN), "--label", " ", "--datasheet", str(tmp_path / "sheet.md")])
+
+
+def test_label_names_a_commit(tmp_path):
+    datasheet = tmp_path / "sheet.md"
+    shutil.copy(CASES / "datasheet_doc.md", datasheet)
+    with pytest.raises(SystemExit):
+        main([str(RUN), "--label", "the last CI run", "--datasheet", str(datasheet)])
+    assert datasheet.read_text() == (CASES / "datasheet_doc.md").read_text()
