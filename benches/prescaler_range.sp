@@ -52,33 +52,50 @@ vsw sw 0 0.3
 .control
 set num_threads=1
 save clk_low div_low clk_high div_high
-tran 5p 100n 0 5p uic
+tran 5p 52n 0 5p uic
 
-* LO frequency over 32 cycles, divided output over 3 periods
+* The ring has settled by its fourth cycle. The LO period is taken over the
+* 32 cycles that the divided output's second and fourth rises enclose, which
+* end by 45 ns at ss_cold, code 0. Each of the two output periods is held to
+* the LO period on its own, because an average hides a divider that
+* alternates 15 and 17.
 let dl0 = 0
 let dl1 = 0
 let dh0 = 0
 let dh1 = 0
-meas tran tl0 when v(clk_low)=$&vhalf rise=20
-meas tran tl1 when v(clk_low)=$&vhalf rise=52
+meas tran tl0 when v(clk_low)=$&vhalf rise=12
+meas tran tl1 when v(clk_low)=$&vhalf rise=44
 meas tran dl0 when v(div_low)=$&vhalf rise=2
-meas tran dl1 when v(div_low)=$&vhalf rise=5
-meas tran th0 when v(clk_high)=$&vhalf rise=20
-meas tran th1 when v(clk_high)=$&vhalf rise=52
+meas tran dl1 when v(div_low)=$&vhalf rise=4
+meas tran th0 when v(clk_high)=$&vhalf rise=12
+meas tran th1 when v(clk_high)=$&vhalf rise=44
 meas tran dh0 when v(div_high)=$&vhalf rise=2
-meas tran dh1 when v(div_high)=$&vhalf rise=5
+meas tran dh1 when v(div_high)=$&vhalf rise=4
 
 let f_low_mhz  = 32/(tl1-tl0)/1e6
 let f_high_mhz = 32/(th1-th0)/1e6
 
-* A divider that stopped leaves its edges unmeasured, and the ratio reads 0
+* A divider that stopped leaves its edges unmeasured, and the ratio reads 0.
+* The middle rise is measured only once the fourth exists.
 let ratio_low  = 0
 let ratio_high = 0
 if dl1 > dl0
-  let ratio_low = (dl1-dl0)/3/((tl1-tl0)/32)
+  meas tran dlm when v(div_low)=$&vhalf rise=3
+  let first  = (dlm-dl0)/((tl1-tl0)/32)
+  let second = (dl1-dlm)/((tl1-tl0)/32)
+  let ratio_low = first
+  if abs(second-16) > abs(first-16)
+    let ratio_low = second
+  end
 end
 if dh1 > dh0
-  let ratio_high = (dh1-dh0)/3/((th1-th0)/32)
+  meas tran dhm when v(div_high)=$&vhalf rise=3
+  let first  = (dhm-dh0)/((th1-th0)/32)
+  let second = (dh1-dhm)/((th1-th0)/32)
+  let ratio_high = first
+  if abs(second-16) > abs(first-16)
+    let ratio_high = second
+  end
 end
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
