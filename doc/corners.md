@@ -115,3 +115,47 @@ The chain under mismatch (`make chain_mismatch`, run again with the eight-finger
 Five runs narrowed the cause, each on the sample's own chain deck (IF amplifier extracted, other blocks schematic). First, the ring in the receiver deck of samples 1 and 3 runs at 2414.61 and 2415.35 MHz (60 ns of each sample's chain deck at a 10 ps step, read at lo_div), within 0.1 MHz of what their searches measured, so the searched code is right. Second, 1.9 us of the chain of sample 1 and of the nominal run at ss_cold, with the earlier start (ring phases held at 0 and vdd) and the mixer and IF nodes saved, show node g 250 mV above vg_ref from about 500 ns on in sample 1, against 20 to 40 mV in the nominal run, while the servo's held output (yhold) stays within 20 mV of its operating point. In that run the IF swing into the amplifier during a '1' is 7.4 mV peak to peak against 13.1 mV, the limited output 360 mV against 860 mV, and the detector's step 36 to 40 mV against 120 mV, which the slicer does not take as a '1'. Third, the chain with its new start (both ring phases high in the operating point, pattern from 300 ns) again decodes no '1' in samples 1 and 3 (recovery 363 and 399 ns) and every bit in sample 2 and the nominal run.
 
 Two more runs of samples 1 and 3, with the new start and the pattern moved to 1.8 us (4.8 us of transient each, one ngspice run of each sample's chain deck), tested whether node g was the cause. With the servo's phases over in the operating point, as in the chain, node g rose to 268 and 224 mV above vg_ref by 1 us and was back within 41 mV by 4.8 us. With prime and timer held at 0 V in the operating point, so that the servo ran its power-up and settling phases while the LO started, as it does in use, node g stayed within 15 mV of vg_ref from 500 ns on. Both samples still decoded no '1' in both runs, and drew 1.22 mA. So node g's excursion is not the cause. In the second of these runs of sample 1, with the IF nodes saved, the IF swing into the amplifier during a '1' is 6.8 mV peak to peak, the amplifier's output 358 mV peak to peak and the detector's step 30 mV, against 13.1 mV, 860 mV and 120 mV in the nominal run with the earlier start, so both the front end's gain and the IF amplifier's output swing are lower under this sample's draws. Which devices set that has not been found yet. The miss stays in `signoff/pending`.
+
+## 5 Device mismatch
+
+The kit's mismatch model draws the threshold of each nfet_01v8 with a sigma of 3.356 mV um over the square root of its area, times the geometry factors (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W·L) + 0.999) with W and L in um, and that of each pfet_01v8 with 5.856 mV um over the square root of its area, unscaled. A minimum nfet (0.42 by 0.15 um) therefore has 55 mV, four times the plain rule, while an nfet of 2 by 1 um has 2.8 mV. The table below lists every device of the analog blocks whose area is under 1 um2 or whose threshold sets a swing, a duty cycle, a trip point or a switch resistance, with its sigma (`python3 scripts/device_sigma.py circuits/*.spice`, computed from the schematic sizes) and the row or make target that draws it. A row draws only the devices of its own deck, so the row named is the one whose deck decides the figure. Rows run in every CI run, and targets are run by hand.
+
+| Block | Devices | Type and W/L (um) | Sigma (mV) | Threshold sets | Drawn by, or the reason none is needed |
+|---|---|---|---|---|---|
+| mixer | Xamp.XMn | nfet 6/0.15, nf 2 | 5.4 | gain NMOS current | none needed, because the self-bias loop and the node g servo absorb it (mix_start_mismatch draws it) |
+| mixer | Xamp.XMi | pfet 1/0.15 | 15.1 | power-up bypass of the self-bias resistor | none needed, because its gate swings rail to rail |
+| mixer | Xcore.XMsp, XMsn | nfet 5/0.15, nf 2 | 6.0 | LO switch resistance | none needed, because 6 mV against about 0.5 V of LO overdrive moves the resistance by about 1% (`make chain_mismatch`, 3 at ss_cold) |
+| mixer | Xbias.XMr, Xcore.XMt | nfet 6.72/0.15 nf 8, nfet 23.52/0.15 nf 28 | 5.0, 2.5 | stack current, copied from the replica | mix_start_mismatch (10 at ss_hot and ss_cold), and the gain NMOS current by hand (rf_noise, 10 at ff_cold, section 4) |
+| mixer | Xservo.XMa, XMbb, XMla, XMlb | pfet 16/1 nf 2, nfet 4/4 | 1.5, 0.9 | offset of node g from vg_ref | mix_start_mismatch (10 at ss_hot and ss_cold), and node g from vg_ref by hand (rf_noise, 10 at ff_cold) |
+| mixer | Xservo.XMu, XMv, XMs, XMh | pfet 2.8/1, nfet 1.5/1, 3/1 and 0.5/1 | 3.5, 3.4, 2.2, 8.1 | trip of the start-up aid (XMu's reference against XMv's copy of XMs, with XMh's hysteresis) | mix_start_mismatch (10 at ss_hot and ss_cold), and ff_cold by hand (mix_start, 10 samples, section 4) |
+| mixer | Xservo.XMf1, XMf2 | nfet 0.42/0.15, pfet 0.42/0.15 | 55.5, 23.3 | end of the power-up phase, where the ramp on prime crosses their trip | mix_start_mismatch (10 at ss_hot and ss_cold) |
+| mixer | Xservo.XMw | pfet 0.42/2 | 6.4 | timer current, and so the length of the settling phase | mix_start_mismatch (10 at ss_hot and ss_cold) |
+| mixer | Xservo.XMd | pfet 0.42/0.15 | 23.3 | diode of the gain PMOS's gate mirror | none needed, because the node g servo absorbs its offset |
+| mixer | Xservo.XMx, XMk, XMe, XMl, XMin, XMip, XMf3, XMf4 | pfet 1/0.15, nfet 3/0.15, pfet 3/0.15, nfet and pfet 0.42/0.15 | 8.3 to 55.5 | tail and aid switches, start and prime buffers | none needed, because their gates swing rail to rail (start flips as the currents of XMu and XMv cross) |
+| ring | XLP1, XLN1, XLC1, XLS1 | nfet 0.42/0.15, pfet 0.84/0.15 | 55.5, 16.5 | swing and duty of the first LO buffer stage on lo_p, lo_n and lo_clk (XLS1 balances b1) | lo_swing (10 at ss_cold and ff_cold), with the new LO buffers |
+| ring | XLP2, XLN2 | nfet 1.5/0.15, pfet 3/0.15 | 14.1, 8.7 | swing at the mixer switches | lo_swing (10 at ss_cold and ff_cold), with the new LO buffers |
+| ring | XLC2 | nfet 1/0.15, pfet 2/0.15 | 20.4, 10.7 | swing of the prescaler's clock | lo_swing (10 at ss_cold and ff_cold), with the new LO buffers |
+| ring | XA1 to XA3, XN1 to XN3 | nfet 2.5/0.15, pfet 5/0.15 | 9.5, 6.8 | ring delay and the duty of its taps | `make lo_sweep_mismatch` (5 at ss_cold and ff_cold) for the frequency, which the search trims, and lo_swing for the duty |
+| ring | XK0A to XK2B | nfet 0.6/0.15, pfet 1.2/0.15 | 35.3, 13.8 | coupling of the a and b rings, and so the phase of lo_n against lo_p | lo_swing (10 at ss_cold and ff_cold) |
+| ring | XB0 to XB8, XSN | nfet 0.42/0.15 (bits 0 and 1) up to 45/0.15 nf 8 (bit 8) | 55.5 down to 1.8 | leg switch resistance in the bottom array | `make lo_sweep_mismatch` (5 at ss_cold and ff_cold), until the carry bench replaces it |
+| ring | XB0 to XB8, XSP | pfet 0.42/0.15 (bit 0) up to 90/0.15 nf 16 (bit 8) | 23.3 down to 1.6 | leg switch resistance in the top array | `make lo_sweep_mismatch` (5 at ss_cold and ff_cold), until the carry bench replaces it |
+| ring | XB0 to XB8, XDNP, XDNN, XDPP, XDPN | nfet 0.42/0.15 up to 4/0.15, pfet 0.84/0.15 up to 8/0.15 | 55.5 down to 5.3 | gate drivers of the leg switches | none needed, because they hold static rail-to-rail levels |
+| prescaler | XT1, nine devices | nfet 0.84/0.15, pfet 1.26/0.15 | 24.3, 13.5 | trips of the first toggle stage, at the full LO | prescaler_range_low_mismatch and prescaler_range_high_mismatch (5 at ss_cold and ff_hot) |
+| prescaler | XT2, XT3, XT4, nine devices each | nfet 0.42/0.15, pfet 0.84/0.15 | 55.5, 16.5 | trips of the later toggle stages | prescaler_range_low_mismatch and prescaler_range_high_mismatch (5 at ss_cold and ff_hot) |
+| prescaler | XI1 to XI3, XO1, XO2 | nfet 0.42/0.15 and pfet 0.84/0.15, XO2 twice that | 55.5, 16.5 (XO2 24.3, 11.7) | inverters between stages, output buffer | none needed, because their inputs swing rail to rail (the same rows draw them) |
+| ifamp | X2 to X4, XMP and XMN | nfet 2.5/0.3 | 5.3 | stage offset, which the split tail does not pass on | if_offset (30 at each of the five corners, extracted) |
+| ifamp | X1 to X5, XTP and XTN | nfet 6.6/1, 3/1 and 8/1 | 1.4, 2.2, 1.3 | output offset (the difference of the tails times the load) and the last stage's limiting swing | if_offset (30 at each of the five corners), detector_step_mismatch (10 at each of the five corners) |
+| envdet | XMA, XMB, XMR | nfet 4/0.15 | 6.9 | rest level of env against env_ref | detector_step_mismatch (10 at each of the five corners) |
+| envdet | XMT, XMRT | nfet 4/1, 2/1 | 1.8, 2.8 | follower currents, and so the same | detector_step_mismatch (10 at each of the five corners) |
+| slicer | XMA, XMB, XMT, XM3 to XM6 | pfet 80/0.35 nf 16, pfet 6/1, nfet 3/2 and 3.09/2 | 1.1, 2.4, 1.5 | trip and hysteresis | slicer_hysteresis_low, slicer_hysteresis_high and detector_step_mismatch (10 at each of the five corners) |
+| slicer | XM7 to XM10 | nfet 3/2, pfet 2/0.5 | 1.5, 5.9 | output stage, referred to the input through the first stage's gain | the same rows |
+| slicer | XM11 to XM14 | nfet 0.5/0.15, pfet 1/0.15, nfet 1/0.15, pfet 2/0.15 | 44.2, 15.1, 20.4, 10.7 | data buffer | none needed, because the output stage swings nearly rail to rail (envdet_step draws it) |
+| bias | XMN1a to XMN1d, XMN2a to XMN2d, XMP1a to XMP1d, XMP2a to XMP2d | nfet 2/1, nfet 8/1 nf 4, pfet 4/1 | 2.8, 1.3, 2.9 | nb_if, and so every IF stage's current and the last stage's limiting swing | if_offset, detector_step_mismatch, mix_start_mismatch |
+| bias | XMNS, XMPS | nfet 2/1, pfet 4/1 | 2.8, 2.9 | the slicer's tail current, and so its trip | detector_step_mismatch, slicer_hysteresis_low and slicer_hysteresis_high |
+| bias | XMNM | nfet 2/1 | 2.8 | bench-current unit of the mixer and of vg_ref | vg_ref_mismatch_ss_cold and vg_ref_mismatch_ff_hot (10 at each), mix_start_mismatch |
+| bias | XMNGa to XMNGd, XMPV, XMPG | nfet 2.2/1 in series, pfet 4/4 | 2.6 each (about 1.3 for the stack), 1.5 | vg_ref | vg_ref_mismatch_ss_cold and vg_ref_mismatch_ff_hot (10 at each) |
+| bias | XMSU, XMSD, XMST | pfet 2/4, nfet 2/1, nfet 1/0.5 | 2.1, 2.8, 7.2 | start-up trip, where the current of XMSD passes the 1.3 uA of XMSU | none needed, because XMSD trips at an eighth of its final 10 uA and the gate of XMST swings rail to rail |
+
+The ring's LO buffers are listed as they stand while they are redesigned, and their rows follow the new buffers. Until then the ring is drawn in CI only by the prescaler_range mismatch rows, which judge the division and not the ring's swing or duty. Its buffers, stages and cross-coupled pairs wait for lo_swing, and its leg switches are drawn only by the sweep target. The mixer's start-up aid is drawn by mix_start_mismatch at ss_hot and ss_cold, but its reference comes closest to the current of XMv at ff_cold, which only the run by hand of section 4 covers. Every other device that matters is drawn by a row.
+
+The prescaler's toggle stages hold with margin in their own bench (prescaler with its kit-inverter drive, `signoff sim` with `--at fin_ghz` and 5 fixed-seed samples, schematic). At ss_cold, where the ring tops at 2.49 GHz, every sample divided by 16 at 2.8 and 3.2 GHz, and two of five stopped at 3.6 GHz. At ff_hot, where the ring tops at 4.61 GHz, every sample divided by 16 at 5.2, 5.8 and 6.4 GHz. Apart from the vg_ref branch (see the failure note on vg_ref spread under mismatch), no device of the bias block or of the prescaler needed a larger size.
