@@ -54,11 +54,11 @@ set num_threads=1
 save clk_low div_low clk_high div_high
 tran 5p 52n 0 5p uic
 
-* The ring has settled by its fourth cycle. The LO period is taken over the
-* 32 cycles that the divided output's second and fourth rises enclose, which
-* end by 45 ns at ss_cold, code 0. Each of the two output periods is held to
-* the LO period on its own, because an average hides a divider that
-* alternates 15 and 17.
+* The ring has settled by its fourth cycle. The LO period is taken over rises
+* 12 to 44, close to the 32 cycles between the divided output's second and
+* fourth rises, which end by 45 ns at ss_cold, code 0. Each of the two output
+* periods is held to the LO period on its own, because an average hides a
+* divider that alternates 15 and 17.
 let dl0 = 0
 let dl1 = 0
 let dh0 = 0

@@ -153,8 +153,8 @@ The kit's mismatch model draws the threshold of each nfet_01v8 with a sigma of 3
 | bias | XMN1a to XMN1d, XMN2a to XMN2d, XMP1a to XMP1d, XMP2a to XMP2d | nfet 2/1, nfet 8/1 nf 4, pfet 4/1 | 2.8, 1.3, 2.9 | nb_if, and so every IF stage's current and the last stage's limiting swing | if_offset, detector_step_mismatch, mix_start_mismatch |
 | bias | XMNS, XMPS | nfet 2/1, pfet 4/1 | 2.8, 2.9 | the slicer's tail current, and so its trip | detector_step_mismatch, slicer_hysteresis_low and slicer_hysteresis_high |
 | bias | XMNM | nfet 2/1 | 2.8 | bench-current unit of the mixer and of vg_ref | vg_ref_mismatch_ss_cold and vg_ref_mismatch_ff_hot (10 at each), mix_start_mismatch |
-| bias | XMNGa to XMNGd, XMPV, XMPG | nfet 2.2/1 in series, pfet 4/4 | 2.6 each (about 1.3 for the stack), 1.5 | vg_ref | vg_ref_mismatch_ss_cold and vg_ref_mismatch_ff_hot (10 at each) |
-| bias | XMSU, XMSD, XMST | pfet 2/4, nfet 2/1, nfet 1/0.5 | 2.1, 2.8, 7.2 | start-up trip, where the current of XMSD passes the 1.3 uA of XMSU | none needed, because XMSD trips at an eighth of its final 10 uA and the gate of XMST swings rail to rail |
+| bias | XMNGa to XMNGd, XMPV, XMPG | nfet 2.2/1 in series, pfet 3/3 | 2.6 each (about 1.3 for the stack), 2.0 | vg_ref | vg_ref_mismatch_ss_cold and vg_ref_mismatch_ff_hot (10 at each) |
+| bias | XMSU, XMSD, XMST | pfet 1.5/3, nfet 2/1, nfet 1/0.5 | 2.8, 2.8, 7.2 | start-up trip, where the current of XMSD passes the 1.3 uA of XMSU | none needed, because XMSD trips at an eighth of its final 10 uA and the gate of XMST swings rail to rail |
 
 The ring's LO buffers are listed as they stand while they are redesigned, and their rows follow the new buffers. Until then the ring is drawn in CI only by the prescaler_range mismatch rows, which judge the division and not the ring's swing or duty. Its buffers, stages and cross-coupled pairs wait for lo_swing, and its leg switches are drawn only by the sweep target. The mixer's start-up aid is drawn by mix_start_mismatch at ss_hot and ss_cold, but its reference comes closest to the current of XMv at ff_cold, which only the run by hand of section 4 covers. Every other device that matters is drawn by a row.
 
