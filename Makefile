@@ -12,11 +12,16 @@ MODEL    = model/model_parameters.sv model/lo_model.sv model/mixer_model.sv mode
 BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
-          sens model logic flow
+          sens model
+LOGIC   = logic flow
+
+# Drawn IF amplifier, which every analog bench of the receiver may hold
+GDS       = build/gds/ifamp.gds
+EXTRACTED = build/extracted/ifamp_fingers.spice
 
 .PHONY: all build layout extracted check test signoff pending crossings chain_mismatch chain_strong lo_sweep_mismatch \
         lo_drift_temperature lo_tables flow_picture plots_sim plots datasheet ber calibration selectivity \
-        record_plots record_simulators chain_blocker $(BENCHES)
+        record_plots record_simulators chain_blocker $(BENCHES) $(LOGIC)
 
 all: check
 
@@ -24,7 +29,10 @@ all: check
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
-$(BENCHES):
+$(BENCHES): $(EXTRACTED)
+	$(SIM) $@ --corner $(CORNER)
+
+$(LOGIC):
 	$(SIM) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -36,15 +44,16 @@ CROSSING_BENCHES = bias_op bias_startup rf_input rf_noise rf_stb g_loop g_loop_f
                    startup ifamp_ac ifamp_noise envdet_step slicer_op slicer_delay prescaler_range
 SWEEP_CROSSINGS  = x_ss_rc_low,x_ff_rc_high,x_sf_cold_lv,x_fs_hot_hv
 
-crossings:
+crossings: $(EXTRACTED)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j 4 --out build/crossings/blocks
 	signoff sim benches/crossings.toml lo_sweep --corner $(SWEEP_CROSSINGS) -j 4 --out build/crossings/lo
 
-chain_mismatch:
-	$(SIM) chain --corner ss_cold --at prf_dbm=-50 --samples 3 -j 4 --out build/chain_mismatch
+# About 200 CPU-minutes
+chain_mismatch: $(EXTRACTED)
+	$(SIM) chain --corner ss_cold,ff_cold --at prf_dbm=-50 --samples 5 -j 5 --out build/chain_mismatch
 
-chain_strong:
+chain_strong: $(EXTRACTED)
 	$(SIM) chain --corner tt --at prf_dbm=-20 -j 1 --out build/chain_strong
 
 lo_sweep_mismatch:
@@ -75,7 +84,7 @@ PLOTS   = signoff sim benches/plots.toml
 CORNERS = tt,ss_cold,ss_hot,ff_cold,ff_hot
 RUN    ?= build/signoff/limenrx
 
-plots_sim: extracted
+plots_sim: $(EXTRACTED)
 	$(PLOTS) ifamp_curve --corner $(CORNERS) -j 2 --out build/plots/ifamp
 	$(SIM) lo_sweep --corner tt,ss_cold -j 2 --out build/plots/lo_a
 	$(SIM) lo_sweep --corner ss_hot,ff_cold -j 2 --out build/plots/lo_b
@@ -102,7 +111,7 @@ RECORDS        = build/records
 RECORD_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
 RECORD_RUNS    = $(RECORD_CORNERS:%=$(RECORDS)/model_%/done) $(RECORD_CORNERS:%=$(RECORDS)/lo_sweep_%/done)
 
-$(RECORDS)/model_%/done: | extracted
+$(RECORDS)/model_%/done: | $(EXTRACTED)
 	$(SIM) model --corner $* --out $(RECORDS)/model_$*
 	touch $@
 
@@ -110,7 +119,7 @@ $(RECORDS)/lo_sweep_%/done:
 	$(SIM) lo_sweep --corner $* --out $(RECORDS)/lo_sweep_$*
 	touch $@
 
-$(RECORDS)/match_response_%/done: | extracted
+$(RECORDS)/match_response_%/done: | $(EXTRACTED)
 	signoff sim benches/records.toml match_response --corner $* --out $(RECORDS)/match_response_$*
 	touch $@
 
@@ -132,7 +141,7 @@ record_simulators: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done
 	$(PYTHON) scripts/model_records.py simulators --runs $(RECORDS) --dbm -58.3
 
 # One chain on transistors, about 25 CPU-minutes
-chain_blocker: | extracted
+chain_blocker: $(EXTRACTED)
 	signoff sim benches/records.toml chain_blocker --corner tt --out $(RECORDS)/chain_blocker
 
 # ------------------------------------------------------------------------------
@@ -147,14 +156,30 @@ build:
 	iverilog -g2012 -s model_if_tb -o build/rtl/model_if.vvp $(MODEL) benches/model_if_tb.sv
 	yosys -q -l build/rtl/synth.log -p "read_slang rtl/lo_cal.sv; synth -top lo_cal; check -assert"
 
-layout:
+define draw
 	mkdir -p build/gds
-	$(PYTHON) layout/ifamp.py build/gds/ifamp.gds
+	$(PYTHON) layout/ifamp.py $(GDS)
+endef
 
 # The receiver simulates Magic's extraction with parallel fingers merged.
-extracted: layout
+define extract
 	signoff extract signoff/ifamp.toml ifamp
-	$(PYTHON) scripts/merge_fingers.py build/extracted/ifamp.spice build/extracted/ifamp_fingers.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ifamp.spice $(EXTRACTED)
+endef
+
+# layout and extracted redraw and extract every time, as the planted faults
+# and CI need; the files below are rebuilt only when a source is newer.
+layout:
+	$(draw)
+
+extracted: layout
+	$(extract)
+
+$(GDS): layout/ifamp.py
+	$(draw)
+
+$(EXTRACTED): $(GDS) circuits/ifamp.spice signoff/ifamp.toml scripts/merge_fingers.py
+	$(extract)
 
 test:
 	$(PYTHON) -m pytest -q tests

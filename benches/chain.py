@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -13,9 +14,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from scripts.bits import bit_errors, edge_delays, recovery_time  # noqa: E402
+from scripts.bits import bit_errors, bit_line, decoded_bits, edge_delays, recovery_time  # noqa: E402
+from scripts.lo_div import lo_frequency_file  # noqa: E402
 from scripts.search import icarus_runner, replay  # noqa: E402
-from scripts.spice_io import fill_template, parse_figures, read_wrdata, run_ngspice  # noqa: E402
+from scripts.spice_io import SimulationError, parse_figures, read_wrdata, run_ngspice  # noqa: E402
 from scripts.waveform import noise_sigma, window_rms  # noqa: E402
 
 # ==============================================================================
@@ -33,16 +35,28 @@ NOISE_TS  = 100e-12
 BOLTZMANN = 1.380649e-23
 MAX_CODES = 12
 
-# The operating point leaves the ring at its metastable point, so the search
-# runs hold its two phases apart until the transient starts.
-KICK = ".ic v({prefix}xring.a0)=0 v({prefix}xring.b0)={vdd}"
+# ==============================================================================
+# Decks
+# ==============================================================================
 
-# The receiver run holds both phases high instead, so both mixer switches
-# conduct and the IF amplifier starts balanced, with b0 a little lower so the
-# ring leaves in its differential mode. With one switch on the IF amplifier
-# takes up to 830 ns to recover from the LO start, and at the metastable point
-# both are off and the mixer servo locks up (failure note on the balanced start).
-RX_KICK = ".ic v(xrx.xring.a0)={vdd:.4g} v(xrx.xring.b0)={low:.4g}"
+DECK          = ROOT / "benches/chain_rx.sp"
+LISTEN        = ROOT / "benches/chain_listen.ctl"
+SEARCH        = ROOT / "benches/chain_search.ctl"
+NOMINAL_LO    = 2415.0
+REFERENCE_TOL = 0.001
+
+# Both runs take the same step cap. The ring's frequency falls with the square
+# of the step (trapezoidal phase error), and at 20 ps the receiver's LO ran
+# 14 MHz below the count that the search took at 10 ps.
+STEP = "10p"
+
+# Both runs hold both ring phases high in the operating point, so both mixer
+# switches conduct and the IF amplifier starts balanced, with b0 a little lower
+# so the ring leaves in its differential mode. With one switch on the IF
+# amplifier takes up to 830 ns to recover from the LO start, and at the
+# metastable point both are off and the mixer servo locks up (failure note on
+# the balanced start).
+KICK = ".ic v(xrx.xring.a0)={vdd:.4g} v(xrx.xring.b0)={low:.4g}"
 
 
 def code_drivers(code):
@@ -74,73 +88,90 @@ def envelope_pwl(pattern):
     return " ".join(f"{t:.1f}n {v}" for t, v in points)
 
 
-def common_values(folder):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    return {
-        "VDD":     f"{vdd:.4g}",
-        "HALF":    f"{vdd / 2:.4g}",
-        "KICK":    KICK.format(prefix="", vdd=vdd),
-        "HEADER":  os.environ["SIGNOFF_HEADER"],
-        "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "ROOT":    ROOT,
-        "PDK":     os.environ["PDK_ROOT"],
-        "CODE":    folder / "code.spice",
-    }
-
-
-def simulate_code(folder, code):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "code.spice").write_text(code_drivers(code) + "\n")
-    deck = fill_template(ROOT / "benches/chain_ring.sp", common_values(folder))
-    figures = parse_figures(run_ngspice(deck, folder, f"ring_{code}"))
-    if "f_mhz" not in figures:
-        raise SystemExit(f"ring at code {code} printed no frequency")
-    return figures["f_mhz"]
-
-
-def search_code(folder):
-    """The logic's search in Icarus, each code it asks for simulated on the
-    loaded ring. Returns the kept code, its count, cal_fail and the table."""
-    search = icarus_runner(folder, ROOT)
-    counter = iter(range(MAX_CODES + 1))
-    result, table = replay(search, lambda code: simulate_code(folder / f"code_{next(counter)}", code),
-                           limit=MAX_CODES)
-    _, code, count, cal_fail, _ = result
-    return code, count, cal_fail, table
+def receiver_deck(values, control):
+    """The receiver deck with a listen or search control section."""
+    text = DECK.read_text()
+    if text.count("__CONTROL__") != 1:
+        raise SimulationError(f"{DECK} must hold one __CONTROL__")
+    text = text.replace("__CONTROL__", Path(control).read_text())
+    for key, value in values.items():
+        text = text.replace(f"__{key}__", str(value))
+    left = sorted(set(re.findall(r"__[A-Z_]+__", text)))
+    if left:
+        raise SimulationError(f"{DECK}: unfilled {left}")
+    return text
 
 
 def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
-                blocker_dbm=None, blocker_offset_mhz=12.8, save="", write=""):
-    """Template values of the receiver deck, and its stop time in ns."""
+                blocker_dbm=None, blocker_offset_mhz=12.8, save="", write="", quiet=False):
+    """Template values of the receiver deck, and its stop time in ns. A quiet
+    deck has the carrier, the blocker and the port noise at zero, and holds
+    the same devices as the one that listens."""
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "code.spice").write_text(code_drivers(code) + "\n")
     stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
     vdd = float(os.environ["SIGNOFF_VDD"])
-    values = common_values(folder)
-    values.update({
-        "VS_PEAK":  f"{source_peak(prf_dbm):.6g}",
+    blocker_peak = None if blocker_dbm is None else 0.0 if quiet else source_peak(blocker_dbm)
+    values = {
+        "HEADER":   os.environ["SIGNOFF_HEADER"],
+        "NETLIST":  os.environ["SIGNOFF_NETLIST"],
+        "ROOT":     ROOT,
+        "PDK":      os.environ["PDK_ROOT"],
+        "CODE":     folder / "code.spice",
+        "VDD":      f"{vdd:.4g}",
+        "HALF":     f"{vdd / 2:.4g}",
+        "VS_PEAK":  "0" if quiet else f"{source_peak(prf_dbm):.6g}",
         "ENVELOPE": envelope_pwl(pattern),
         "START":    f"{START_NS:.0f}n",
         "STOP":     f"{stop_ns:.0f}n",
-        "NOISE":    noise_source(noise_figure_db),
-        "BLOCKER":  blocker_source(blocker_dbm, blocker_offset_mhz, f_lo_mhz, pattern),
-        "KICK":     RX_KICK.format(vdd=vdd, low=0.8 * vdd),
+        "NOISE":    noise_source(None if quiet else noise_figure_db),
+        "BLOCKER":  blocker_source(blocker_peak, (f_lo_mhz + blocker_offset_mhz) * 1e6, pattern),
+        "KICK":     KICK.format(vdd=vdd, low=0.8 * vdd),
+        "STEP":     STEP,
         "SAVE":     save,
         "WRITE_OUTPUTS": write,
-    })
+    }
     return values, stop_ns
 
 
-def blocker_source(blocker_dbm, offset_mhz, f_lo_mhz, pattern):
-    """Second carrier offset_mhz from the LO, on during the '0' bits only, in
-    series with the wanted one. With no blocker the source is a short."""
-    if blocker_dbm is None:
+def simulate_code(folder, code, blocker_dbm=None):
+    """Frequency in MHz at code as the logic sees it (sixteen times lo_div),
+    and vg_ref at the operating point in mV, from the quiet receiver deck."""
+    values, _ = deck_values(folder, code, NOMINAL_LO, -50.0, PATTERN, blocker_dbm=blocker_dbm, quiet=True)
+    figures = parse_figures(run_ngspice(receiver_deck(values, SEARCH), folder, "code"))
+    for name in ("f_mhz", "vg_ref_mv"):
+        if name not in figures or not math.isfinite(figures[name]):
+            raise SystemExit(f"search run at code {code} printed no {name}")
+    return figures["f_mhz"], figures["vg_ref_mv"]
+
+
+def search_code(folder, blocker_dbm=None):
+    """The logic's search in Icarus, each code it asks for simulated on the
+    quiet receiver deck. Returns the kept code, its count, cal_fail, the
+    table and vg_ref of each simulated code."""
+    search = icarus_runner(folder, ROOT)
+    counter = iter(range(MAX_CODES + 1))
+    references = {}
+
+    def simulate(code):
+        frequency, references[code] = simulate_code(folder / f"code_{next(counter)}", code, blocker_dbm)
+        return frequency
+
+    result, table = replay(search, simulate, limit=MAX_CODES)
+    _, code, count, cal_fail, _ = result
+    return code, count, cal_fail, table, references
+
+
+def blocker_source(peak_v, frequency_hz, pattern):
+    """Second carrier of peak_v at frequency_hz, on during the '0' bits only,
+    in series with the wanted one. With no blocker the source is a short."""
+    if peak_v is None:
         return "Vblocker blocker port 0"
-    frequency = (f_lo_mhz + offset_mhz) * 1e6
     gate = envelope_pwl([1 - bit for bit in pattern])
     return "\n".join([
         f"Vblocker_env blocker_env 0 PWL({gate})",
-        f"Bblocker blocker port V = {source_peak(blocker_dbm):.6g} * v(blocker_env)"
-        f" * sin(2 * 3.141592653589793 * {frequency:.8g} * time)",
+        f"Bblocker blocker port V = {peak_v:.6g} * v(blocker_env)"
+        f" * sin(2 * 3.141592653589793 * {frequency_hz:.8g} * time)",
     ])
 
 
@@ -171,11 +202,12 @@ def main():
 
     # search against the model, codes simulated on demand
     if arguments.code is None:
-        code, count, cal_fail, table = search_code(folder)
+        code, count, cal_fail, table, references = search_code(folder, arguments.blocker_dbm)
     else:
         code = arguments.code
-        table = {code: simulate_code(folder / "code_0", code)}
-        count, cal_fail = round(table[code]), not 2405 <= table[code] <= 2425
+        frequency, reference = simulate_code(folder / "code_0", code, arguments.blocker_dbm)
+        table, references = {code: frequency}, {code: reference}
+        count, cal_fail = round(frequency), not 2405 <= frequency <= 2425
     search_s = time.time() - began
     print(f"code = {code}")
     print(f"count_mhz = {count}")
@@ -187,22 +219,33 @@ def main():
     # whole receiver; the noisy run needs only its '0' bits, so it sends a shorter pattern
     pattern = PATTERN if arguments.noise_figure_db is None else NOISY
     chain = folder / "chain"
-    chain.mkdir(exist_ok=True)
     noisy = arguments.noise_figure_db is not None
     values, stop_ns = deck_values(
         chain, code, table[code], prf_dbm, pattern, arguments.noise_figure_db,
         arguments.blocker_dbm, arguments.blocker_offset_mhz,
         save="v(xrx.out_p) v(xrx.out_n)" if noisy else "",
         write="wrdata outputs.txt v(xrx.out_p) v(xrx.out_n)" if noisy else "")
-    deck = fill_template(ROOT / "benches/chain_rx.sp", values)
-    figures = parse_figures(run_ngspice(deck, chain, "chain"))
-    for name in ("idd_ma", "vdd_v"):
+    figures = parse_figures(run_ngspice(receiver_deck(values, LISTEN), chain, "chain"))
+    for name in ("idd_ma", "vdd_v", "vg_ref_mv"):
         if name not in figures:
             raise SystemExit(f"chain printed no {name}")
+
+    # The search ran the same devices, so its operating point must match the
+    # receiver's; a difference means that the two runs drew two dies.
+    print(f"vg_ref_mv = {figures['vg_ref_mv']:.4f}")
+    print(f"search_vg_ref_mv = {references[code]:.4f}")
+    same_die = abs(figures["vg_ref_mv"] - references[code]) <= REFERENCE_TOL
+
+    # LO that the receiver sees during the pattern, against the search's count
+    lo_div_mhz = lo_frequency_file(chain / "lo_div.txt", figures["vdd_v"], START_NS * 1e-9, stop_ns * 1e-9)
+    print(f"lo_div_mhz = {lo_div_mhz:.2f}")
+    print(f"lo_div_error_mhz = {abs(lo_div_mhz - count):.2f}")
 
     data = read_wrdata(chain / "data.txt")
     times, volts = data[:, 0], data[:, 1]
     threshold = figures["vdd_v"] / 2
+    decoded = decoded_bits(times, volts, len(pattern), START_NS * 1e-9, BIT_NS * 1e-9, threshold,
+                           HOLD_NS * 1e-9)
     errors = bit_errors(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold, HOLD_NS * 1e-9)
     rising, falling = edge_delays(times, volts, pattern, START_NS * 1e-9, BIT_NS * 1e-9, threshold)
     # Any step of the mixer output at the LO's start makes the IF amplifier
@@ -218,6 +261,7 @@ def main():
     print(f"recovery_ns = {recovered * 1e9:.1f}")
     print(f"first_bit_margin_ns = {START_NS + HOLD_NS - recovered * 1e9:.1f}")
 
+    print(bit_line(pattern, decoded))
     # first bit is the mask's most significant
     print(f"bit_error_mask = {int(''.join(str(error) for error in errors), 2)}")
     print(f"bit_errors = {sum(errors)}")
@@ -241,6 +285,8 @@ def main():
         print(f"if_noise_mv_rms = {quiet * 1e3:.2f}")
     print(f"chain_s = {time.time() - began - search_s:.0f}")
     print(f"run_s = {time.time() - began:.0f}")
+    if not same_die:
+        raise SystemExit("vg_ref differs between the search and the receiver, so they are two dies")
 
 
 if __name__ == "__main__":

@@ -37,18 +37,9 @@ Xlogic lo_div 0 0 vdd vdd lo_div_b sky130_fd_sc_hd__inv_1
 
 __KICK__
 
-.control
-set num_threads=1
-option klu
-save v(data) vdd#branch __SAVE__
-tran 20p __STOP__ 0 20p
-meas tran idd avg vdd#branch from=__START__ to=__STOP__
-let idd_ma = -idd * 1000
-let vdd_v = __VDD__
-echo "idd_ma = $&idd_ma"
-echo "vdd_v = $&vdd_v"
-wrdata data.txt v(data)
-__WRITE_OUTPUTS__
-.endc
+* Listen or search control section (chain_listen.ctl, chain_search.ctl). The
+* search runs this same deck with its sources quiet, so that a mismatch sample
+* draws the same devices in both runs.
+__CONTROL__
 
 .end

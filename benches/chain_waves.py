@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import chain  # noqa: E402
 from scripts.bits import bit_errors  # noqa: E402
 from scripts.plot_data import metered_top  # noqa: E402
-from scripts.spice_io import fill_template, parse_figures, read_wrdata, run_ngspice  # noqa: E402
+from scripts.spice_io import parse_figures, read_wrdata, run_ngspice  # noqa: E402
 
 WAVES = ["v(port)", "v(xrx.out_p)", "v(xrx.out_n)", "v(xrx.env)", "v(xrx.env_ref)", "v(data)"]
 
@@ -26,7 +26,7 @@ def main():
     prf_dbm = float(os.environ.get("SIGNOFF_PRF_DBM", "-50"))
 
     # search as in the chain bench
-    code, _, cal_fail, table = chain.search_code(folder)
+    code, _, cal_fail, table, _ = chain.search_code(folder)
     print(f"code = {code}")
     print(f"cal_fail = {int(cal_fail)}")
     print(f"f_lo_mhz = {table[code]:.2f}")
@@ -46,7 +46,7 @@ def main():
     values, _ = chain.deck_values(run, code, table[code], prf_dbm, chain.PATTERN,
                                   save=" ".join(WAVES[:-1] + meters))
     values["WRITE_OUTPUTS"] = measures + "\nwrdata waves.txt " + " ".join(WAVES)
-    deck = fill_template(ROOT / "benches/chain_rx.sp", values)
+    deck = chain.receiver_deck(values, chain.LISTEN)
     metered = deck.replace(f".include {ROOT}/circuits/rx.spice", f".include {run / 'rx_metered.spice'}")
     if metered == deck:
         raise SystemExit("the chain deck no longer includes circuits/rx.spice")

@@ -17,25 +17,38 @@ def level_runs(times, values, threshold):
     return high, np.array(crossings)
 
 
-def bit_errors(times, values, pattern, start, bit_time, threshold, hold_from):
-    """Counts bits whose data does not hold the sent value without a break
-    from hold_from after the start of the bit until its end."""
-    if len(times) < 2 or times[0] > start or times[-1] < start + len(pattern) * bit_time:
+def decoded_bits(times, values, count, start, bit_time, threshold, hold_from):
+    """Level that data holds without a break from hold_from after the start
+    of each of count bits until its end: 1, 0, or None where it changes."""
+    if len(times) < 2 or times[0] > start or times[-1] < start + count * bit_time:
         raise ValueError("waveform does not cover the pattern")
     if not 0 <= hold_from < bit_time:
         raise ValueError("hold_from must lie inside a bit")
     high = values > threshold
-    errors = []
-    for index, bit in enumerate(pattern):
+    decoded = []
+    for index in range(count):
         begin = start + index * bit_time + hold_from
         end = start + (index + 1) * bit_time
         inside = (times >= begin) & (times <= end)
-        samples = high[inside]
-        at_begin = np.interp(begin, times, values) > threshold
-        at_end = np.interp(end, times, values) > threshold
-        good = bool(np.all(samples == bool(bit))) and at_begin == bool(bit) and at_end == bool(bit)
-        errors.append(0 if good else 1)
-    return errors
+        levels = set(high[inside].tolist())
+        levels.add(bool(np.interp(begin, times, values) > threshold))
+        levels.add(bool(np.interp(end, times, values) > threshold))
+        decoded.append(int(levels.pop()) if len(levels) == 1 else None)
+    return decoded
+
+
+def bit_errors(times, values, pattern, start, bit_time, threshold, hold_from):
+    """Counts bits whose data does not hold the sent value without a break
+    from hold_from after the start of the bit until its end."""
+    decoded = decoded_bits(times, values, len(pattern), start, bit_time, threshold, hold_from)
+    return [0 if level == bit else 1 for bit, level in zip(pattern, decoded)]
+
+
+def bit_line(pattern, decoded):
+    """Plain text line of the bits sent and decoded, x where data broke."""
+    sent = " ".join(str(bit) for bit in pattern)
+    seen = " ".join("x" if level is None else str(level) for level in decoded)
+    return f"pattern sent {sent}, decoded {seen}"
 
 
 def edge_delays(times, values, pattern, start, bit_time, threshold):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from scripts.bits import bit_errors, edge_delays, recovery_time
+from scripts.bits import bit_errors, bit_line, decoded_bits, edge_delays, recovery_time
 
 PATTERN = [0, 1, 0, 1, 1, 0]
 BIT = 500e-9
@@ -74,6 +74,41 @@ def test_hold_window_outside_bit_fails():
     times, values = data_wave(50e-9, 50e-9)
     with pytest.raises(ValueError):
         bit_errors(times, values, PATTERN, START, BIT, 0.9, 600e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decoded bits
+# ------------------------------------------------------------------------------
+
+def test_decoded_bits_follow_the_data():
+    times, values = data_wave(60e-9, 40e-9)
+    assert decoded_bits(times, values, 6, START, BIT, 0.9, 200e-9) == PATTERN
+    assert decoded_bits(times, 1.8 - values, 6, START, BIT, 0.9, 200e-9) == [1, 0, 1, 0, 0, 1]
+
+
+def test_decoded_bits_mark_a_broken_bit():
+    times, values = data_wave(50e-9, 50e-9)
+    glitch = (times > START + 3 * BIT + 300e-9) & (times < START + 3 * BIT + 302e-9)
+    values[glitch] = 0.0
+    decoded = decoded_bits(times, values, 6, START, BIT, 0.9, 200e-9)
+    assert decoded == [0, 1, 0, None, 1, 0]
+    assert bit_line(PATTERN, decoded) == "pattern sent 0 1 0 1 1 0, decoded 0 1 0 x 1 0"
+
+
+def test_missed_ones_show_as_zeros():
+    times, values = data_wave(50e-9, 50e-9, pattern=[0, 0, 0, 0, 0, 0])
+    decoded = decoded_bits(times, values, 6, START, BIT, 0.9, 200e-9)
+    line = bit_line(PATTERN, decoded)
+    assert line == "pattern sent 0 1 0 1 1 0, decoded 0 0 0 0 0 0"
+    # a plain line, never read as a figure
+    assert "=" not in line
+
+
+def test_decoded_bits_need_the_whole_pattern():
+    times, values = data_wave(50e-9, 50e-9)
+    keep = times < START + 5 * BIT
+    with pytest.raises(ValueError):
+        decoded_bits(times[keep], values[keep], 6, START, BIT, 0.9, 200e-9)
 
 
 # ------------------------------------------------------------------------------
