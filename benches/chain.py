@@ -138,7 +138,14 @@ def simulate_code(folder, code, blocker_dbm=None):
     """Frequency in MHz at code as the logic sees it (sixteen times lo_div),
     and vg_ref at the operating point in mV, from the quiet receiver deck."""
     values, _ = deck_values(folder, code, NOMINAL_LO, -50.0, PATTERN, blocker_dbm=blocker_dbm, quiet=True)
-    figures = parse_figures(run_ngspice(receiver_deck(values, SEARCH), folder, "code"))
+    try:
+        figures = parse_figures(run_ngspice(receiver_deck(values, SEARCH), folder, "code"))
+    except SimulationError:
+        if re.search(r"meas tran t_(first|last) .* failed", (folder / "code.log").read_text()):
+            raise SystemExit(f"lo_div showed fewer than three rises from 6 to 48 ns at code {code}, "
+                             f"so the ring or the prescaler stopped or ran below about 1.1 GHz "
+                             f"(search run in {folder})") from None
+        raise
     for name in ("f_mhz", "vg_ref_mv"):
         if name not in figures or not math.isfinite(figures[name]):
             raise SystemExit(f"search run at code {code} printed no {name}")

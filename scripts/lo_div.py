@@ -51,7 +51,11 @@ def lo_frequency_mhz(times, values, supply, begin, end, ratio=RATIO):
     times = np.asarray(times, dtype=float)
     if not begin < end:
         raise ValueError("window must have begin before end")
-    if times.size < 2 or times[0] > begin or times[-1] < end:
+
+    # a record that ends at the window's end, as written, may fall short of
+    # it by a rounding error
+    slack = 1e-6 * (end - begin)
+    if times.size < 2 or times[0] > begin + slack or times[-1] < end - slack:
         raise ValueError("record does not cover the window")
     if supply <= 0:
         raise ValueError("supply must be positive")

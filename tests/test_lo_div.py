@@ -122,6 +122,15 @@ def test_record_short_of_the_window_fails():
         lo_frequency_mhz(times, values, SUPPLY, BEGIN, END)
 
 
+def test_record_ending_a_rounding_error_short_is_read():
+    times, values = divided(2400e6, stop=3320.0e-9 + 1e-12)
+    times, values = times[times <= 3.32e-6], values[times <= 3.32e-6]
+    times[-1] = 3.32e-6
+    end = 3320.0 * 1e-9
+    assert times[-1] < end
+    assert lo_frequency_mhz(times, values, SUPPLY, BEGIN, end) == pytest.approx(2400.0, abs=0.02)
+
+
 def test_unordered_or_nan_record_fails():
     times, values = divided(2400e6)
     with pytest.raises(ValueError):
