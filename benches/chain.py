@@ -7,6 +7,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -192,6 +193,11 @@ def noise_source(noise_figure_db):
     return f"Vnoise open noisy dc 0 trrandom(2 {NOISE_TS:.3g} 0 {sigma:.4g} 0)"
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--noise-figure-db", type=float, default=None,
@@ -216,12 +222,14 @@ def main():
         table, references = {code: frequency}, {code: reference}
         count, cal_fail = round(frequency), not 2405 <= frequency <= 2425
     search_s = time.time() - began
+    search_cpu_s = children_cpu_s()
     print(f"code = {code}")
     print(f"count_mhz = {count}")
     print(f"cal_fail = {int(cal_fail)}")
     print(f"f_lo_mhz = {table[code]:.2f}")
     print(f"search_codes = {len(table)}")
     print(f"search_s = {search_s:.0f}")
+    print(f"search_cpu_s = {search_cpu_s:.0f}")
 
     # whole receiver; the noisy run needs only its '0' bits, so it sends a shorter pattern
     pattern = PATTERN if arguments.noise_figure_db is None else NOISY
@@ -291,6 +299,7 @@ def main():
         quiet = window_rms(outputs[:, 0], differential, (last + HOLD_NS) * 1e-9, (last + BIT_NS) * 1e-9)
         print(f"if_noise_mv_rms = {quiet * 1e3:.2f}")
     print(f"chain_s = {time.time() - began - search_s:.0f}")
+    print(f"chain_cpu_s = {children_cpu_s() - search_cpu_s:.0f}")
     print(f"run_s = {time.time() - began:.0f}")
     if not same_die:
         raise SystemExit("vg_ref differs between the search and the receiver, so they are two dies")
