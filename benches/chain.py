@@ -48,8 +48,10 @@ REFERENCE_TOL = 0.001
 
 # Both runs take the same step cap. The ring's frequency falls with the square
 # of the step (trapezoidal phase error), and at 20 ps the receiver's LO ran
-# 14 MHz below the count that the search took at 10 ps.
-STEP = "10p"
+# 14 MHz below the count that a search at 10 ps took. A shared 20 ps cap keeps
+# the search and the receiver on one simulated ring, about 0.8% slower than
+# with a vanishing step, for half the CPU time of 10 ps.
+STEP = "20p"
 
 # Both runs hold both ring phases high in the operating point, so both mixer
 # switches conduct and the IF amplifier starts balanced, with b0 a little lower

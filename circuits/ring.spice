@@ -109,15 +109,38 @@ XK1B b1 a1 top bot vdd vss ring_inv wn=0.6 wp=1.2
 XK2A a2 b2 top bot vdd vss ring_inv wn=0.6 wp=1.2
 XK2B b2 a2 top bot vdd vss ring_inv wn=0.6 wp=1.2
 
-* LO buffers on the full rails, first stage small to spare the ring
-XLP1 a0    lop_i  vdd vss vdd vss ring_inv wn=0.42 wp=0.84
-XLP2 lop_i lo_p   vdd vss vdd vss ring_inv wn=1.5  wp=3
-XLN1 b0    lon_i  vdd vss vdd vss ring_inv wn=0.42 wp=0.84
-XLN2 lon_i lo_n   vdd vss vdd vss ring_inv wn=1.5  wp=3
-XLC1 a1    clk_i  vdd vss vdd vss ring_inv wn=0.42 wp=0.84
-XLC2 clk_i lo_clk vdd vss vdd vss ring_inv wn=1    wp=2
-* The spare tap loads b1 as the lo_clk tap loads a1, so stage 1 stays balanced.
-XLS1 b1    spare  vdd vss vdd vss ring_inv wn=0.42 wp=0.84
+* LO buffers on the full rails, four inverters a tap so that every node
+* switches in a small part of the period. A slow node turns the kit's
+* threshold mismatch into duty error, which lost the mixer's LO at ss_cold
+* when a minimum first stage drove a fanout of 3.6 (failure note on the LO
+* buffers). The four taps are alike up to their second stage.
+
+* first stages, the only buffer load on the ring: 1.4 um of gate costs 0.6%
+* of the top code at ss; the nfet is above minimum because at 0.42 um the
+* kit's mismatch is 55 mV
+XLP1 a0      lop_1   vdd vss vdd vss ring_inv wn=0.56 wp=0.84
+XLN1 b0      lon_1   vdd vss vdd vss ring_inv wn=0.56 wp=0.84
+XLC1 a1      clk_1   vdd vss vdd vss ring_inv wn=0.56 wp=0.84
+XLS1 b1      spare_1 vdd vss vdd vss ring_inv wn=0.56 wp=0.84
+
+* second stages, a fanout of 1.6 so the first stages stay fast; the p to n
+* ratio of 1.75 centres the duty at every corner
+XLP2 lop_1   lop_2   vdd vss vdd vss ring_inv wn=0.8  wp=1.4
+XLN2 lon_1   lon_2   vdd vss vdd vss ring_inv wn=0.8  wp=1.4
+XLC2 clk_1   clk_2   vdd vss vdd vss ring_inv wn=0.8  wp=1.4
+* The spare tap repeats the lo_clk tap's first two stages on b1, so both
+* phases of ring stage 1 see the same load.
+XLS2 spare_1 spare_2 vdd vss vdd vss ring_inv wn=0.8  wp=1.4
+
+* mixer switch drivers, tapering by about 1.8 to a 5 um gate and its wire
+XLP3 lop_2   lop_3   vdd vss vdd vss ring_inv wn=1.2  wp=2.4
+XLP4 lop_3   lo_p    vdd vss vdd vss ring_inv wn=2.2  wp=4.4
+XLN3 lon_2   lon_3   vdd vss vdd vss ring_inv wn=1.2  wp=2.4
+XLN4 lon_3   lo_n    vdd vss vdd vss ring_inv wn=2.2  wp=4.4
+
+* prescaler driver, tapering to its 4.2 um of clocked gates
+XLC3 clk_2   clk_3   vdd vss vdd vss ring_inv wn=1    wp=2
+XLC4 clk_3   lo_clk  vdd vss vdd vss ring_inv wn=1.5  wp=3
 
 * wire loads
 cw_a0    a0     vss 2f
@@ -128,11 +151,18 @@ cw_b1    b1     vss 2f
 cw_b2    b2     vss 2f
 cw_top   top    vss 5f
 cw_bot   bot    vss 5f
-cw_lop   lop_i  vss 1f
-cw_lon   lon_i  vss 1f
-cw_clk   clk_i  vss 1f
-cw_spare spare  vss 1f
-cw_lo_p  lo_p   vss 3f
-cw_lo_n  lo_n   vss 3f
-cw_lo_clk lo_clk vss 5f
+cw_lop_1   lop_1   vss 1f
+cw_lop_2   lop_2   vss 1f
+cw_lop_3   lop_3   vss 1f
+cw_lon_1   lon_1   vss 1f
+cw_lon_2   lon_2   vss 1f
+cw_lon_3   lon_3   vss 1f
+cw_clk_1   clk_1   vss 1f
+cw_clk_2   clk_2   vss 1f
+cw_clk_3   clk_3   vss 1f
+cw_spare_1 spare_1 vss 1f
+cw_spare_2 spare_2 vss 1f
+cw_lo_p    lo_p    vss 3f
+cw_lo_n    lo_n    vss 3f
+cw_lo_clk  lo_clk  vss 5f
 .ends ring
