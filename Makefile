@@ -9,7 +9,7 @@ SIM      = signoff sim $(CONFIG)
 MODEL    = model/model_parameters.sv model/lo_model.sv model/mixer_model.sv model/ifamp_model.sv \
            model/envdet_model.sv model/slicer_model.sv model/rx_model.sv
 
-BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep prescaler prescaler_range rf_input \
+BENCHES = chain chain_noisy startup lo_leak lo_drift lo_sweep lo_swing prescaler prescaler_range rf_input \
           rf_noise rf_stb g_loop mixer_conv bias_op bias_startup ifamp_ac ifamp_noise \
           poly_noise ifamp_offset envdet_step slicer_op slicer_delay mix_start g_loop_fast \
           sens model

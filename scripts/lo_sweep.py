@@ -55,16 +55,19 @@ def frequency_between(crossings, start, stop):
 
 
 def pair_drift(crossings, begin, end, change):
-    """Change in MHz from the first to the last pair of periods read in a
-    window. A short read falls back on the last four edges after the code
-    change."""
+    """Change in MHz from the first to the last group of periods read in a
+    window: four periods where the read holds nine edges, else two. A short
+    read falls back on the last four edges after the code change."""
     read = crossings[(crossings >= begin) & (crossings <= end)]
     if read.size < 4:
         read = crossings[(crossings > change) & (crossings <= end)][-4:]
     if read.size < 4:
         raise SettleError(f"too few edges to check settling between {change:.4e} and {end:.4e} s")
-    early = 2 / (read[2] - read[0])
-    late  = 2 / (read[-1] - read[-3])
+    # Groups of four periods cancel the prescaler's load ripple over two and
+    # four LO cycles, which a pair read as up to 0.13% of change above 4 GHz.
+    group = 4 if read.size >= 9 else 2
+    early = group / (read[group] - read[0])
+    late  = group / (read[-1] - read[-1 - group])
     return abs(late - early) / 1e6
 
 

@@ -155,6 +155,18 @@ def test_short_read_falls_back_on_the_last_four_edges():
         lo_sweep.pair_drift(crossings, 4.5e-9, 6.0e-9, 3.5e-9)
 
 
+def test_long_read_averages_four_period_ripple():
+    # periods of 0.21, 0.23, 0.21, 0.25 ns repeated, the prescaler's load ripple
+    periods = np.tile([0.21e-9, 0.23e-9, 0.21e-9, 0.25e-9], 4)
+    crossings = np.concatenate([[0.0], np.cumsum(periods)])
+    assert lo_sweep.pair_drift(crossings, 0.0, crossings[-1], 0.0) == pytest.approx(0.0, abs=1e-3)
+    # a pair reads the same ripple as a change
+    assert lo_sweep.pair_drift(crossings[:5], 0.0, crossings[4], 0.0) > 100.0
+    # a real change over the read still shows
+    slowing = np.concatenate([[0.0], np.cumsum(np.linspace(0.21e-9, 0.25e-9, 12))])
+    assert lo_sweep.pair_drift(slowing, 0.0, slowing[-1], 0.0) > 300.0
+
+
 def test_stopped_oscillation_fails():
     time_s  = np.arange(0.0, 30e-9, 1e-12)
     voltage = np.where(time_s < 12e-9, 0.9 + 0.9 * np.sin(2 * np.pi * 2.4e9 * time_s), 0.0)
