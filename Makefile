@@ -49,7 +49,7 @@ crossings: $(EXTRACTED)
 	    -j 4 --out build/crossings/blocks
 	signoff sim benches/crossings.toml lo_sweep --corner $(SWEEP_CROSSINGS) -j 4 --out build/crossings/lo
 
-# About 200 CPU-minutes
+# Twelve chain runs (each corner nominal and 5 samples) of about 45 minutes each
 chain_mismatch: $(EXTRACTED)
 	$(SIM) chain --corner ss_cold,ff_cold --at prf_dbm=-50 --samples 5 -j 5 --out build/chain_mismatch
 
@@ -140,7 +140,7 @@ record_plots:
 record_simulators: $(RECORDS)/model_tt/done $(RECORDS)/lo_sweep_tt/done
 	$(PYTHON) scripts/model_records.py simulators --runs $(RECORDS) --dbm -58.3
 
-# One chain on transistors, about 25 CPU-minutes
+# One chain on transistors, about 45 CPU-minutes
 chain_blocker: $(EXTRACTED)
 	signoff sim benches/records.toml chain_blocker --corner tt --out $(RECORDS)/chain_blocker
 

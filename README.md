@@ -156,18 +156,27 @@ The CPU time of each bench at one corner (tt, one run each, from the run folders
 
 ## 3 Commands
 
+The main job and the tests run from a clean clone with these two commands.
+
+```
+make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 50 minutes on 8 cores
+make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 70 minutes on 8 cores
+```
+
+`make chain` runs its two input levels side by side, one core each. Each chain run at ss_hot, ff_cold and ff_hot took 47 to 48 minutes of wall time on this machine while it ran other jobs (about 4 minutes of search and 43 to 44 minutes of receiver transient, `signoff sim` of chain at -50 dBm, IF amplifier extracted, other blocks schematic). It leaves a run folder for each level in `build/signoff/limenrx/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is an estimate, not a run. The CI run of section 2.1 took 42.2 minutes with the receiver transient at a 20 ps step, and that transient now runs at 10 ps (failure note on the chain's listening step), which doubles its time steps and should make each chain run about 15 minutes longer on a machine to itself. CI is two chain runs long. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
+
 A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Verilator (for the model records), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
 
 | Command         | What it runs                                                                                     |
 |-----------------|--------------------------------------------------------------------------------------------------|
-| `make chain`    | the LO search, then the whole receiver on transistors decoding 0 1011 0 from -50 dBm at the typical corner |
+| `make chain`    | the LO search on the receiver itself, then the whole receiver on transistors decoding 0 1011 0 from -50 and -55 dBm at the typical corner |
 | `make check`    | the unit tests, `signoff run` on every configuration in `signoff/`, and the pending list (the same as CI) |
-| `make layout`   | draws the IF amplifier into `build/gds/ifamp.gds`                                                   |
-| `make extracted` | extracts that layout with `signoff extract` and merges its parallel fingers into `build/extracted/ifamp_fingers.spice`, which the receiver simulates and `make check` builds before sign-off |
+| `make layout`   | draws the IF amplifier into `build/gds/ifamp.gds`, every time                                   |
+| `make extracted` | draws and extracts that layout with `signoff extract`, every time, and merges its parallel fingers into `build/extracted/ifamp_fingers.spice`, which the receiver simulates |
 | `make lo_sweep_mismatch` | lo_sweep with 5 fixed-seed mismatch samples at ss_cold and ff_cold, too long for CI |
 | `make lo_drift_temperature CORNER=tt CODE=114 TEMPS=17,37` | lo_drift holding CODE while signoff sets each of TEMPS at CORNER |
-| `make chain_mismatch` | the chain with 3 fixed-seed mismatch samples at ss_cold, too long for CI, recorded in `doc/corners.md` |
-| `make crossings` | each block's short benches at the ten crossed corners of `benches/crossings.toml`, recorded in `doc/corners.md` |
+| `make chain_mismatch` | the chain at ss_cold and ff_cold, each nominal and with 5 fixed-seed mismatch samples, too long for CI, recorded in the note "limenrx corners, crossings and mismatch" |
+| `make crossings` | each block's short benches at the ten crossed corners of `benches/crossings.toml`, recorded in the same note |
 | `make chain_strong` | the chain at tt from -20 dBm, the strongest input of the datasheet |
 | `make lo_tables` | lo_sweep at the five corners, written into `model/lo_tables/` for the logic bench |
 | `make flow_picture` | the flow bench at tt, then `doc/lo_cal_layout.png` from its routed GDS |
@@ -176,7 +185,7 @@ A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, 
 | `make calibration`, `make ber`, `make selectivity`, `make record_simulators` | the model records of `doc/records.md`: the search over each corner's table, the bit error rate, the selectivity and the Icarus and Verilator agreement |
 | `make chain_blocker` | the chain at tt with a second carrier 12.8 MHz above the LO during the '0' bits |
 
-One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`.
+One bench at one corner runs with `make BENCH CORNER=ss_cold`, for example `make lo_sweep CORNER=ff_cold`. Every bench target but logic and flow builds the extracted IF amplifier first when it is missing or stale.
 
 `make flow` takes lo_cal through the kit's stock OpenROAD flow on sky130hd, timed at the slow and fast Liberty corners, up to the routed GDS, and leaves out the flow's `make lvs`, which fails as installed.
 
