@@ -290,3 +290,112 @@ in it. Each finding below was shown with a run.
        and 112 to 157 uA at ss_cold (rf_noise, ten samples).
      - ``mix_start_mismatch``; rf_noise with ten samples at ff_cold and
        ss_cold, run by hand
+
+4 Review of the third landing
+=============================
+
+The landed receiver was reviewed again after the model, the flow and the
+datasheet were built. The chain's failure under mismatch was traced to its
+own deck's draws, and the receiver was run as a new user would. Each finding
+below was shown with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The first LO buffer inverters were minimum size (nfet 0.42/0.15 um,
+       55 mV of threshold sigma in the kit's model). Under fixed-seed
+       mismatch at ss_cold lo_p and lo_n lost their swing, both mixer
+       switches were off for 37 to 52% of the period, and the chain
+       decoded no '1' in two of three samples.
+     - Critical
+     - Four inverters a tap, tapering from 0.56/0.84 um by about 1.7 a
+       stage, so every node switches in a small part of the period. The
+       ring runs 0.6 to 0.9% slower at a fixed code and code 511 still
+       reaches 2469 MHz at ss_cold (lo_sweep). CHAIN_RESULT
+     - ``lo_high``, ``lo_low``, ``lo_duty_low``, ``lo_duty_high`` (lo_swing,
+       every corner) and their ``_mismatch`` rows (10 samples at ss_cold and
+       ff_cold); ``make chain_mismatch``
+   * - R23
+     - vg_ref spread by -18% to +16% under mismatch at ss_cold, set by a
+       0.5/1 um nfet and a 1/1 um pfet mirror.
+     - Major
+     - The quarter copy of the bench current is four 2.2/1 um N units in
+       series and the mirror is 3/3 um. Ten samples stay within 7.2% of
+       nominal at ss_cold and ff_hot (bias_op), and vg_ref now follows the
+       resistor corner alone (307 to 395 mV over the corners).
+     - ``vg_ref_mismatch_ss_cold``, ``vg_ref_mismatch_ff_hot`` (bias_op, 10
+       samples each)
+   * - R24
+     - The chain searched its code on a ring deck and listened on the
+       receiver deck, two sets of draws, and the receiver's lo_div drove
+       only an inverter, so a prescaler that stopped went unseen.
+     - Major
+     - The search runs the receiver deck itself with its sources quiet,
+       so both runs draw the same devices (vg_ref agrees to every printed
+       digit). The receiver measures lo_div during the pattern against the
+       search's count, and a search that finds no lo_div edges stops the
+       bench. Both runs take a 20 ps step, because at 20 ps against 10 ps
+       the receiver's LO read 14 MHz below the count.
+     - ``chain_lo_div`` (chain, every corner, at most 2 MHz); a unit test
+       that the two decks hold the same devices
+   * - R29
+     - ``make chain`` on a clean clone stopped at once, because the
+       one-bench targets did not build the extracted IF amplifier. The
+       chain printed no bits sent or decoded.
+     - Major
+     - Every target whose bench holds the IF amplifier depends on the
+       extracted netlist as a file. The README opens its commands with the
+       main job and the tests, and the chain prints the pattern sent and
+       the bits decoded.
+     - A unit test that runs ``make -n chain`` in a copy of the tracked
+       files and checks that the extraction comes before the bench
+
+5 Review of the LO buffer change
+================================
+
+The tapered LO buffers changed the ring's topology, so the change was
+reviewed against the specification by a reviewer who had no part in it.
+Nominal and mismatch cases of the levels, the duty, the phase of lo_p
+against lo_n, the top code at ss, the start-up from the chain's kick, the
+prescaler at the top of the range and the LO at the IF amplifier held. The
+findings below were shown with runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - No CI row measured the LO levels or duty, so a return of R22 would
+       pass CI.
+     - Major
+     - The lo_swing bench and its rows, nominal at every corner and with 10
+       fixed-seed samples at ss_cold and ff_cold.
+     - ``lo_high``, ``lo_low``, ``lo_duty_low``, ``lo_duty_high`` and their
+       ``_mismatch`` rows
+   * - V2
+     - The ring block draws about 270 uA more at tt (1035 against 765 uA at
+       code 114), about 1.7 times its 600 uA budget.
+     - Minor
+     - Accepted. The receiver stays within its 2.0 mA limit at tt, and the
+       datasheet's current table follows the chain run.
+     - ``supply_current`` (chain at tt)
+   * - V3
+     - The loaded ring runs 0.6 to 0.9% slower at a fixed code, so the
+       f(code) tables of the logic's bench and the LO note described the
+       old ring.
+     - Minor
+     - The tables were written again from lo_sweep at the five corners with
+       the new buffers (``make lo_tables``).
+     - ``search_table_*`` rows (logic), ``lo_window`` and ``lo_step``

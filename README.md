@@ -159,11 +159,11 @@ The CPU time of each bench at one corner (tt, one run each, from the run folders
 The main job and the tests run from a clean clone with these two commands.
 
 ```
-make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 50 minutes on 8 cores
-make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 70 minutes on 8 cores
+make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 20 minutes on 8 cores
+make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 45 minutes on 8 cores
 ```
 
-`make chain` runs its two input levels side by side, one core each. Each chain run at ss_hot, ff_cold and ff_hot took 47 to 48 minutes of wall time on this machine while it ran other jobs (about 4 minutes of search and 43 to 44 minutes of receiver transient, `signoff sim` of chain at -50 dBm, IF amplifier extracted, other blocks schematic). It leaves a run folder for each level in `build/signoff/limenrx/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is an estimate, not a run. The CI run of section 2.1 took 42.2 minutes with the receiver transient at a 20 ps step, and that transient now runs at 10 ps (failure note on the chain's listening step), which doubles its time steps and should make each chain run about 15 minutes longer on a machine to itself. CI is two chain runs long. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
+`make chain` runs its two input levels side by side, one core each, and each run is about 3 minutes of search and 14 minutes of receiver transient on a machine to itself (the chain at tt in the whole CI run of commit f906e97, with the search then on a smaller deck). It leaves a run folder for each level in `build/signoff/limenrx.sim.chain/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx.sim.chain/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is that of section 2.1. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
 
 A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Verilator (for the model records), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
 

@@ -132,9 +132,10 @@ The kit's mismatch model draws the threshold of each nfet_01v8 with a sigma of 3
 | mixer | Xservo.XMw | pfet 0.42/2 | 6.4 | timer current, and so the length of the settling phase | mix_start_mismatch (10 at ss_hot and ss_cold) |
 | mixer | Xservo.XMd | pfet 0.42/0.15 | 23.3 | diode of the gain PMOS's gate mirror | none needed, because the node g servo absorbs its offset |
 | mixer | Xservo.XMx, XMk, XMe, XMl, XMin, XMip, XMf3, XMf4 | pfet 1/0.15, nfet 3/0.15, pfet 3/0.15, nfet and pfet 0.42/0.15 | 8.3 to 55.5 | tail and aid switches, start and prime buffers | none needed, because their gates swing rail to rail (start flips as the currents of XMu and XMv cross) |
-| ring | XLP1, XLN1, XLC1, XLS1 | nfet 0.42/0.15, pfet 0.84/0.15 | 55.5, 16.5 | swing and duty of the first LO buffer stage on lo_p, lo_n and lo_clk (XLS1 balances b1) | lo_swing (10 at ss_cold and ff_cold), with the new LO buffers |
-| ring | XLP2, XLN2 | nfet 1.5/0.15, pfet 3/0.15 | 14.1, 8.7 | swing at the mixer switches | lo_swing (10 at ss_cold and ff_cold), with the new LO buffers |
-| ring | XLC2 | nfet 1/0.15, pfet 2/0.15 | 20.4, 10.7 | swing of the prescaler's clock | lo_swing (10 at ss_cold and ff_cold), with the new LO buffers |
+| ring | XLP1, XLN1, XLC1, XLS1 | nfet 0.56/0.15, pfet 0.84/0.15 | 38.4, 16.5 | swing and duty of the first LO buffer stage on lo_p, lo_n and lo_clk (XLS1 and XLS2 balance b1) | lo_high_mismatch, lo_low_mismatch, lo_duty_low_mismatch and lo_duty_high_mismatch (lo_swing, 10 at ss_cold and ff_cold) |
+| ring | XLP2, XLN2, XLC2, XLS2 | nfet 0.8/0.15, pfet 1.4/0.15 | 25.6, 12.8 | duty, as the second stage's trip against the first stage's edge | the lo_swing mismatch rows |
+| ring | XLP3, XLN3, XLC3 | nfet 1.2/0.15, pfet 2.4/0.15 (XLC3 1/0.15, 2/0.15) | 17.2, 9.8 (20.4, 10.7) | duty, a smaller share with each faster stage | the lo_swing mismatch rows |
+| ring | XLP4, XLN4, XLC4 | nfet 2.2/0.15, pfet 4.4/0.15 (XLC4 1.5/0.15, 3/0.15) | 10.4, 7.2 (14.1, 8.7) | levels at the mixer switches and the prescaler | the lo_swing mismatch rows |
 | ring | XA1 to XA3, XN1 to XN3 | nfet 2.5/0.15, pfet 5/0.15 | 9.5, 6.8 | ring delay and the duty of its taps | `make lo_sweep_mismatch` (5 at ss_cold and ff_cold) for the frequency, which the search trims, and lo_swing for the duty |
 | ring | XK0A to XK2B | nfet 0.6/0.15, pfet 1.2/0.15 | 35.3, 13.8 | coupling of the a and b rings, and so the phase of lo_n against lo_p | lo_swing (10 at ss_cold and ff_cold) |
 | ring | XB0 to XB8, XSN | nfet 0.42/0.15 (bits 0 and 1) up to 45/0.15 nf 8 (bit 8) | 55.5 down to 1.8 | leg switch resistance in the bottom array | `make lo_sweep_mismatch` (5 at ss_cold and ff_cold), until the carry bench replaces it |
@@ -156,6 +157,6 @@ The kit's mismatch model draws the threshold of each nfet_01v8 with a sigma of 3
 | bias | XMNGa to XMNGd, XMPV, XMPG | nfet 2.2/1 in series, pfet 3/3 | 2.6 each (about 1.3 for the stack), 2.0 | vg_ref | vg_ref_mismatch_ss_cold and vg_ref_mismatch_ff_hot (10 at each) |
 | bias | XMSU, XMSD, XMST | pfet 1.5/3, nfet 2/1, nfet 1/0.5 | 2.8, 2.8, 7.2 | start-up trip, where the current of XMSD passes the 1.3 uA of XMSU | none needed, because XMSD trips at an eighth of its final 10 uA and the gate of XMST swings rail to rail |
 
-The ring's LO buffers are listed as they stand while they are redesigned, and their rows follow the new buffers. Until then the ring is drawn in CI only by the prescaler_range mismatch rows, which judge the division and not the ring's swing or duty. Its buffers, stages and cross-coupled pairs wait for lo_swing, and its leg switches are drawn only by the sweep target. The mixer's start-up aid is drawn by mix_start_mismatch at ss_hot and ss_cold, but its reference comes closest to the current of XMv at ff_cold, which only the run by hand of section 4 covers. Every other device that matters is drawn by a row.
+The ring's LO buffers taper over four stages a tap (failure note on the LO buffers), and the lo_swing rows draw them with the ring's stages and cross-coupled pairs at ss_cold and ff_cold. The leg switches are drawn only by the sweep target. The mixer's start-up aid is drawn by mix_start_mismatch at ss_hot and ss_cold, but its reference comes closest to the current of XMv at ff_cold, which only the run by hand of section 4 covers. Every other device that matters is drawn by a row.
 
 The prescaler's toggle stages hold with margin in their own bench (prescaler with its kit-inverter drive, `signoff sim` with `--at fin_ghz` and 5 fixed-seed samples, schematic). At ss_cold, where the ring tops at 2.49 GHz, every sample divided by 16 at 2.8 and 3.2 GHz, and two of five stopped at 3.6 GHz. At ff_hot, where the ring tops at 4.61 GHz, every sample divided by 16 at 5.2, 5.8 and 6.4 GHz. Apart from the vg_ref branch (see the failure note on vg_ref spread under mismatch), no device of the bias block or of the prescaler needed a larger size.

@@ -6,7 +6,7 @@ The LO is a free-running three-stage pseudo-differential ring oscillator. Each s
 
 Each array has an always-on leg that sets code 0 and nine binary-weighted legs. A leg is a PMOS switch at vdd and a resistor on the top side, and an NMOS switch at vss and a resistor on the bottom side. Switch widths follow the leg conductance, so the switch is the same share of every leg. Every switched leg uses 0.35 um wide res_high_po, and bits 6 to 8 are parallel copies of the bit 5 leg, because the kit's poly width bias would otherwise weight narrow and wide legs differently at the process corners. The code complements are made inside the block, and bits 6 to 8 have gate drivers scaled with their switches.
 
-LO buffers on the full rails isolate the ring from its loads. Two inverters drive lo_p and lo_n from the two phases of one stage, and two more drive lo_clk from the next stage. A spare first-stage inverter loads the other phase of that stage so that both phases see the same load.
+LO buffers on the full rails isolate the ring from its loads. Four inverters, tapering by about 1.7 a stage from a first stage of 0.56/0.84 um, drive lo_p and lo_n from the two phases of one stage, and four more drive lo_clk from the next stage. Every node therefore switches in a small part of the period, so the threshold mismatch of a stage moves the duty by little (failure note on the LO buffers). A spare pair of the first two stages loads the other phase of that stage so that both phases see the same load. The buffers were changed after the sweeps of section 5 were recorded. With them the loaded ring runs 0.6 to 0.9% slower at a fixed code, and the sweeps taken again at the five corners (lo_sweep, schematic) gave codes 118, 465, 407, 24 and 22 as the nearest to 2415 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot, with 1.65, 0.25, 0.73, 3.13 and 4.48 MHz of error, largest steps of 11.9, 10.1, 8.6, 16.1 and 15.3 MHz, and code 511 at 3511, 2469, 2539, 4718 and 4566 MHz. The ring then draws 979 uA at tt.
 
 The prescaler contains four true-single-phase-clock toggle stages and an output buffer, so lo_div is lo_clk divided by 16 at CMOS levels. Each stage is a nine-transistor TSPC flip-flop whose output is fed back to its own input. The first stage runs at the full LO frequency and is sized up, the later stages are minimum size, and an inverter between stages buffers the dynamic output node.
 
