@@ -318,7 +318,9 @@ below was shown with a run.
      - Four inverters a tap, tapering from 0.56/0.84 um by about 1.7 a
        stage, so every node switches in a small part of the period. The
        ring runs 0.6 to 0.9% slower at a fixed code and code 511 still
-       reaches 2469 MHz at ss_cold (lo_sweep). CHAIN_RESULT
+       reaches 2469 MHz at ss_cold (lo_sweep). Every search of the
+       chain's mismatch target now ends in the window, and whether every
+       sample decodes is not shown yet (pending list).
      - ``lo_high``, ``lo_low``, ``lo_duty_low``, ``lo_duty_high`` (lo_swing,
        every corner) and their ``_mismatch`` rows (10 samples at ss_cold and
        ff_cold); ``make chain_mismatch``

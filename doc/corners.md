@@ -106,7 +106,11 @@ The rows and make targets below draw fixed-seed mismatch. Rows run in every CI r
 | Servo loop gain, by hand                | g_loop                                | 10 at ff_cold              | 490                        | 10 at least   | yes   |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ss_cold               | 19.1 MHz                   | 20 MHz at most | yes  |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ff_cold               | 34.4 MHz in 4 of 5 samples | 20 MHz at most | no   |
-| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 3 at ss_cold               | 3 bits in 2 of 3 samples   | 0             | no    |
+| LO levels and duty (lo_swing)          | lo_high, lo_low, lo_duty_low, lo_duty_high and their _mismatch rows | nominal at five corners, 10 at ss_cold and ff_cold | not yet from a whole CI run | 0.85 vdd, 0.15 vdd, 40 to 60% | see text |
+| vg_ref (vg_ref_mismatch_ss_cold, _ff_hot) | bias_op                           | 10 at ss_cold and ff_hot   | 7.2% from nominal          | 10% at most   | yes   |
+| Prescaler at the range ends (prescaler_range_low_mismatch, _high_mismatch) | prescaler_range | 5 at ss_cold and ff_hot | 15.9997 to 16.0001 | 15.9 to 16.1 | yes |
+| Searched LO (make chain_mismatch)       | chain, search on the receiver deck    | 5 at ss_cold, 5 at ff_cold | 2409.99 to 2419.62 MHz, no cal_fail | 2405 to 2425 MHz | yes |
+| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 5 at ss_cold, 5 at ff_cold | not measured, the receiver runs did not finish | 0 | not shown |
 
 The IF, detector and slicer figures come from runs on the extracted IF amplifier with the other blocks as schematics. The mixer figures come from the schematic after the servo change recorded in the design review table (S2 and S5). The misses are listed in `signoff/pending` with their figures. The LO step misses at the carries into bits 5 and 6, where a bit 5 leg of 0.35 um res_high_po must match the sum of the five legs below it. The ff_cold rows by hand (mix_start, rf_noise and g_loop with 10 samples each, `signoff sim ... --corner ff_cold --samples 10`) were run again with the eight-finger transconductor replica and now hold. Before it, the gain NMOS current fell to 70 uA and node g took 1.9 us in 2 of 10 samples.
 
@@ -115,6 +119,12 @@ The chain under mismatch (`make chain_mismatch`, run again with the eight-finger
 Five runs narrowed the cause, each on the sample's own chain deck (IF amplifier extracted, other blocks schematic). First, the ring in the receiver deck of samples 1 and 3 runs at 2414.61 and 2415.35 MHz (60 ns of each sample's chain deck at a 10 ps step, read at lo_div), within 0.1 MHz of what their searches measured, so the searched code is right. Second, 1.9 us of the chain of sample 1 and of the nominal run at ss_cold, with the earlier start (ring phases held at 0 and vdd) and the mixer and IF nodes saved, show node g 250 mV above vg_ref from about 500 ns on in sample 1, against 20 to 40 mV in the nominal run, while the servo's held output (yhold) stays within 20 mV of its operating point. In that run the IF swing into the amplifier during a '1' is 7.4 mV peak to peak against 13.1 mV, the limited output 360 mV against 860 mV, and the detector's step 36 to 40 mV against 120 mV, which the slicer does not take as a '1'. Third, the chain with its new start (both ring phases high in the operating point, pattern from 300 ns) again decodes no '1' in samples 1 and 3 (recovery 363 and 399 ns) and every bit in sample 2 and the nominal run.
 
 Two more runs of samples 1 and 3, with the new start and the pattern moved to 1.8 us (4.8 us of transient each, one ngspice run of each sample's chain deck), tested whether node g was the cause. With the servo's phases over in the operating point, as in the chain, node g rose to 268 and 224 mV above vg_ref by 1 us and was back within 41 mV by 4.8 us. With prime and timer held at 0 V in the operating point, so that the servo ran its power-up and settling phases while the LO started, as it does in use, node g stayed within 15 mV of vg_ref from 500 ns on. Both samples still decoded no '1' in both runs, and drew 1.22 mA. So node g's excursion is not the cause. In the second of these runs of sample 1, with the IF nodes saved, the IF swing into the amplifier during a '1' is 6.8 mV peak to peak, the amplifier's output 358 mV peak to peak and the detector's step 30 mV, against 13.1 mV, 860 mV and 120 mV in the nominal run with the earlier start, so both the front end's gain and the IF amplifier's output swing are lower under this sample's draws. Which devices set that has not been found yet. The miss stays in `signoff/pending`.
+
+### 4.1 The chain under mismatch with the tapered LO buffers
+
+The LO buffers now taper over four stages (failure note on the LO buffers), and the chain searches on its own receiver deck, so a sample's search and its receiver draw the same devices (vg_ref at the operating point agrees to every printed digit between the two runs). `make chain_mismatch` now runs 5 fixed-seed samples at ss_cold and 5 at ff_cold. In its first run every search ended in the window without cal_fail, with codes 457 to 494 at 2415.10 to 2415.53 MHz at ss_cold and codes 24 to 27 at 2409.99 to 2419.62 MHz at ff_cold (chain, IF amplifier extracted, other blocks schematic, both runs at a 20 ps step). Sample 2 at ss_cold, whose prescaler had stopped at code 384 with the old buffers (failure note on the prescaler that stops), searched to code 479. vg_ref at the operating point was 369.6 to 403.1 mV at ss_cold against 388.0 mV nominal.
+
+The receiver transients of that run did not finish. The machine ran the whole CI run, the sweeps of the new buffers and other chains at the same time, with 15 to 17 simulations on 8 cores, and every chain run passed the bench's 50-minute limit in its receiver transient and was stopped without figures. A second run of the nominal case and samples 1 and 2 at ss_cold, started later, met the same limit on the same loaded machine. Whether every sample decodes is therefore not shown yet, and the target stays in `signoff/pending`. On a machine to itself a chain run takes about 20 minutes.
 
 ## 5 Device mismatch
 
