@@ -115,7 +115,7 @@ The runs at the crossed corners and under mismatch, with the misses that stand i
 
 The last whole CI run (`.ci/run` in a clean clone of commit f906e97, 8 cores, with the machine to itself) took 42.2 minutes of wall time on this machine. It passed: SIGNOFF PASS for the IF amplifier, and SIGNOFF OPEN for the receiver with all 55 spec items met, the four faults caught and the two lo_drift goals open. The machine ran unchanged decks about 28% faster than in the run before (lo_sweep at tt in 520 s against 719 s, the chain's search in 151 to 178 s against 202 to 247 s), so at that run's speed this commit would take about 55 minutes. The two runs before took 61.0 minutes (commit 67612ab) and 89.3 minutes (the commit that added the model records) on this machine.
 
-The commit that tapers the LO buffers, adds the lo_swing, vg_ref, prescaler-mismatch and chain_lo_div rows and moves the chain's search onto the receiver deck was run once with `.ci/run` in a clean clone while 5 to 9 other simulations shared the 8 cores. The unit tests (271) and `signoff run signoff/ifamp.toml` (SIGNOFF PASS) finished, but every chain run and three lo_sweep runs passed their benches' time limits in that load, so the run shows neither the 45-minute bound nor the receiver's rows, and the table above is still that of commit f906e97. In the loaded runs a chain's search took 178 to 194 s of CPU time on the receiver deck (151 to 261 s on the ring deck before), and its receiver transient took more than 23 CPU-minutes against 14.3 before, because the four-stage buffers add eight inverters that switch at the LO. The new benches cost about 0.5 CPU-minute a run for lo_swing (25 runs), 2 s for bias_op (20 runs with samples), and prescaler_range ends at 52 ns in place of 100 ns, 62 s a run against 98 s, with 20 runs in place of 5.
+The commit that tapers the LO buffers, adds the lo_swing, vg_ref, prescaler-mismatch and chain_lo_div rows and moves the chain's search onto the receiver deck was run once with `.ci/run` in a clean clone while 5 to 9 other simulations shared the 8 cores. The unit tests (271) and `signoff run signoff/ifamp.toml` (SIGNOFF PASS) finished, but every chain run and three lo_sweep runs passed their benches' time limits in that load, so the run shows neither the 45-minute bound nor the receiver's rows, and the table above is still that of commit f906e97. In the loaded runs a chain's search took 178 to 194 s of CPU time on the receiver deck (151 to 261 s on the ring deck before), and its receiver transient took more than 23 CPU-minutes against 14.3 before, because the four-stage buffers add seven inverters that switch at the LO. The new benches cost 36 s of CPU a run for lo_swing at tt in the loaded machine (25 runs), 2 s for bias_op (20 runs with samples), and prescaler_range ends at 52 ns in place of 100 ns, 62 s a run against 98 s, with 20 runs in place of 5.
 
 The run is two chain runs long. signoff starts the runs in the order of the rows, with the locked rows first (checked with a small configuration of sleeping command benches). The five -50 dBm chain runs start first and took 15.6 to 18.4 minutes. The -55 dBm chain, the last locked row, started 20.5 minutes into the receiver's run, when the benches of the rows before it had started, and took 18.3 minutes with its search. The noisy chain, the project's first row, started with it, and every other bench ended earlier. The faults' reruns took 127 s after that.
 

@@ -4,4 +4,4 @@ In fixed-seed sample 2 at ss_cold the chain's search stops at its second code. A
 
 The searches before ran each code on a separate ring deck, which instantiated the bias, mixer, ring and prescaler first and in the same order as the receiver, so it drew the same mismatch for those blocks (vg_ref 351.6409 mV in both under sample 2, 273.9970 mV under sample 1). That deck did not hold the receiver's wiring loads (among them 5 fF more on lo_clk) or the blocks after the prescaler, and under sample 2 it read code 384 at 2320.11 MHz with the prescaler dividing. With the ring moved ahead of the bias in that deck, sample 1 draws another die (vg_ref 338.3405 mV, code 460 at 2410.74 MHz against 2414.69 MHz). The search now runs the receiver deck itself, so it sees the prescaler with the receiver's loads and draws, and stays on the same die if the receiver's order changes.
 
-The fix is a first LO buffer stage sized against the kit's scaled mismatch, which is not part of this change. Until then the chain's mismatch target fails in this sample.
+The fix is in the LO buffers, which now taper over four stages (failure note on the LO buffers). With them the search of this sample runs through all nine codes and keeps code 479 at 2415.47 MHz (`make chain_mismatch`, ss_cold, sample 2).
