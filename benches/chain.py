@@ -108,8 +108,10 @@ def receiver_deck(values, control):
 def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
                 blocker_dbm=None, blocker_offset_mhz=12.8, save="", write="", quiet=False):
     """Template values of the receiver deck, and its stop time in ns. A quiet
-    deck has the carrier, the blocker and the port noise at zero, and holds
-    the same devices as the one that listens."""
+    deck has the carrier and the blocker at zero, and holds the same devices
+    and sources as the one that listens. The port noise stays on: its source
+    sets a breakpoint every NOISE_TS, which shortens the steps after it, and
+    the ring's simulated frequency depends on the steps (5.3 MHz at tt)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "code.spice").write_text(code_drivers(code) + "\n")
     stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
@@ -127,7 +129,7 @@ def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
         "ENVELOPE": envelope_pwl(pattern),
         "START":    f"{START_NS:.0f}n",
         "STOP":     f"{stop_ns:.0f}n",
-        "NOISE":    noise_source(None if quiet else noise_figure_db),
+        "NOISE":    noise_source(noise_figure_db),
         "BLOCKER":  blocker_source(blocker_peak, (f_lo_mhz + blocker_offset_mhz) * 1e6, pattern),
         "KICK":     KICK.format(vdd=vdd, low=0.8 * vdd),
         "STEP":     STEP,
@@ -137,10 +139,10 @@ def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
     return values, stop_ns
 
 
-def simulate_code(folder, code, blocker_dbm=None):
+def simulate_code(folder, code, blocker_dbm=None, noise_figure_db=None):
     """Frequency in MHz at code as the logic sees it (sixteen times lo_div),
     and vg_ref at the operating point in mV, from the quiet receiver deck."""
-    values, _ = deck_values(folder, code, NOMINAL_LO, -50.0, PATTERN, blocker_dbm=blocker_dbm, quiet=True)
+    values, _ = deck_values(folder, code, NOMINAL_LO, -50.0, PATTERN, noise_figure_db, blocker_dbm, quiet=True)
     try:
         figures = parse_figures(run_ngspice(receiver_deck(values, SEARCH), folder, "code"))
     except SimulationError:
@@ -155,7 +157,7 @@ def simulate_code(folder, code, blocker_dbm=None):
     return figures["f_mhz"], figures["vg_ref_mv"]
 
 
-def search_code(folder, blocker_dbm=None):
+def search_code(folder, blocker_dbm=None, noise_figure_db=None):
     """The logic's search in Icarus, each code it asks for simulated on the
     quiet receiver deck. Returns the kept code, its count, cal_fail, the
     table and vg_ref of each simulated code."""
@@ -164,7 +166,8 @@ def search_code(folder, blocker_dbm=None):
     references = {}
 
     def simulate(code):
-        frequency, references[code] = simulate_code(folder / f"code_{next(counter)}", code, blocker_dbm)
+        frequency, references[code] = simulate_code(folder / f"code_{next(counter)}", code, blocker_dbm,
+                                                    noise_figure_db)
         return frequency
 
     result, table = replay(search, simulate, limit=MAX_CODES)
@@ -217,10 +220,12 @@ def main():
 
     # search against the model, codes simulated on demand
     if arguments.code is None:
-        code, count, cal_fail, table, references = search_code(folder, arguments.blocker_dbm)
+        code, count, cal_fail, table, references = search_code(folder, arguments.blocker_dbm,
+                                                               arguments.noise_figure_db)
     else:
         code = arguments.code
-        frequency, reference = simulate_code(folder / "code_0", code, arguments.blocker_dbm)
+        frequency, reference = simulate_code(folder / "code_0", code, arguments.blocker_dbm,
+                                             arguments.noise_figure_db)
         table, references = {code: frequency}, {code: reference}
         count, cal_fail = round(frequency), not 2405 <= frequency <= 2425
     search_s = time.time() - began

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from scripts.ring_code import code_drivers, nearest_code  # noqa: E402
-from scripts.spice_io import fill_template, parse_figures, run_ngspice  # noqa: E402
+from scripts.spice_io import corner_inputs, fill_template, parse_figures, run_ngspice  # noqa: E402
 
 
 def main():
@@ -30,14 +30,11 @@ def main():
     leak = folder / "leak"
     leak.mkdir(exist_ok=True)
     (leak / "code.spice").write_text(code_drivers(code))
-    deck = fill_template(ROOT / "benches/lo_leak.sp", {
-        "HEADER":  os.environ["SIGNOFF_HEADER"],
-        "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "PDK":     os.environ["PDK_ROOT"],
-        "ROOT":    ROOT,
-        "CODE":    leak / "code.spice",
-        "HALF":    f"{vdd / 2:.6g}",
-    })
+    deck = fill_template(ROOT / "benches/lo_leak.sp", corner_inputs(
+        ROOT=ROOT,
+        CODE=leak / "code.spice",
+        HALF=f"{vdd / 2:.6g}",
+    ))
     figures = parse_figures(run_ngspice(deck, leak, "leak"))
     for name in ("lo_leak_mv", "f_lo_mhz"):
         if name not in figures or not np.isfinite(figures[name]) or figures[name] <= 0:

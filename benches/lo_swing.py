@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from scripts.lo_swing import SwingError, read_taps, tap_figures, worst  # noqa: E402
 from scripts.ring_code import code_drivers  # noqa: E402
-from scripts.spice_io import fill_template, run_ngspice  # noqa: E402
+from scripts.spice_io import corner_inputs, fill_template, run_ngspice  # noqa: E402
 
 # Code nearest 2415 MHz at each corner, best_code of the nominal lo_sweep runs.
 # Under mismatch the ring stays within a few MHz of it, which moves no duty.
@@ -46,15 +46,12 @@ def main():
 
     # loaded ring at the corner's code
     (folder / "code.spice").write_text(code_drivers(code))
-    deck = fill_template(ROOT / "benches/lo_swing.sp", {
-        "HEADER":  os.environ["SIGNOFF_HEADER"],
-        "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "PDK":     os.environ["PDK_ROOT"],
-        "CODE":    folder / "code.spice",
-        "START":   f"{START_NS}n",
-        "STOP":    f"{STOP_NS}n",
-        "STEP":    f"{STEP_PS}p",
-    })
+    deck = fill_template(ROOT / "benches/lo_swing.sp", corner_inputs(
+        CODE=folder / "code.spice",
+        START=f"{START_NS}n",
+        STOP=f"{STOP_NS}n",
+        STEP=f"{STEP_PS}p",
+    ))
     run_ngspice(deck, folder, "swing")
 
     # levels and duty of each tap

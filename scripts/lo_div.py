@@ -23,8 +23,14 @@ def rising_edges(times, values, threshold, band):
         raise ValueError("times and values must be two equal records")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
         raise ValueError("record holds a value that is not finite")
-    if np.any(np.diff(times) <= 0):
+    if np.any(np.diff(times) < 0):
         raise ValueError("times must rise")
+    # ngspice writes a breakpoint of a piecewise or noise source twice at one
+    # time; the later sample of each time stands
+    later = np.append(np.diff(times) > 0, True)
+    times, values = times[later], values[later]
+    if times.size < 2:
+        raise ValueError("times and values must be two equal records")
     if band <= 0:
         raise ValueError("band must be positive")
 

@@ -2,9 +2,9 @@
 # lo_swing.py          LO tap levels and duty cycle
 # ==============================================================================
 
-from pathlib import Path
-
 import numpy as np
+
+from scripts.spice_io import SimulationError, read_wrdata
 
 MIN_PERIODS = 16
 
@@ -16,18 +16,15 @@ class SwingError(ValueError):
 def read_taps(path, names):
     """Time and one waveform per tap from an ngspice wrdata file, which holds
     a time and a value column for every vector."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise SwingError(f"no waveform in {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SwingError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        data = read_wrdata(path, columns=2 * len(names))
+    except (SimulationError, ValueError) as error:
+        raise SwingError(str(error)) from None
+    if data.shape[1] != 2 * len(names):
         raise SwingError(f"{path} has shape {data.shape}, not two columns for each of {len(names)} taps")
     times = data[:, 0]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(times) <= 0):
-        raise SwingError(f"{path} is not a finite, rising time series")
+    if np.any(np.diff(times) <= 0):
+        raise SwingError(f"{path} is not a rising time series")
     if np.any(data[:, 2::2] != times[:, None]):
         raise SwingError(f"{path}: the taps were not written on one time base")
     return times, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}

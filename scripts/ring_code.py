@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from scripts.search import icarus_runner, replay
-from scripts.spice_io import fill_template, parse_figures, run_ngspice
+from scripts.spice_io import corner_inputs, fill_template, parse_figures, run_ngspice
 
 ROOT        = Path(__file__).resolve().parents[1]
 TEMPLATE    = ROOT / "benches/lo_ring.sp"
@@ -45,16 +45,13 @@ def ring_frequency(folder, code, delta_v=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "code.spice").write_text(code_drivers(code))
     supply = float(os.environ["SIGNOFF_VDD"]) + delta_v
-    deck = fill_template(TEMPLATE, {
-        "HEADER":  os.environ["SIGNOFF_HEADER"],
-        "NETLIST": os.environ["SIGNOFF_NETLIST"],
-        "PDK":     os.environ["PDK_ROOT"],
-        "CODE":    folder / "code.spice",
-        "DELTA":   f"{delta_v:.6g}",
-        "HALF":    f"{supply / 2:.6g}",
-        "FROM":    f"{START_NS:g}n",
-        "STOP":    f"{STOP_NS:g}n",
-    })
+    deck = fill_template(TEMPLATE, corner_inputs(
+        CODE=folder / "code.spice",
+        DELTA=f"{delta_v:.6g}",
+        HALF=f"{supply / 2:.6g}",
+        FROM=f"{START_NS:g}n",
+        STOP=f"{STOP_NS:g}n",
+    ))
     figures = parse_figures(run_ngspice(deck, folder, "ring"))
     frequency = figures.get("f_mhz")
     if frequency is None or not np.isfinite(frequency) or frequency <= 0:

@@ -2,6 +2,7 @@
 # spice_io.py          ngspice runs, figures and waveform files
 # ==============================================================================
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -48,6 +49,18 @@ def with_corner(deck, header, netlist):
     after its title line."""
     title, _, body = Path(deck).read_text().partition("\n")
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def corner_inputs(**extra):
+    """Template values that every corner run shares: the corner's header and
+    cells from signoff, and the kit, with the bench's own values added."""
+    values = {
+        "HEADER":  os.environ["SIGNOFF_HEADER"],
+        "NETLIST": os.environ["SIGNOFF_NETLIST"],
+        "PDK":     os.environ["PDK_ROOT"],
+    }
+    values.update(extra)
+    return values
 
 
 def fill_template(template, values):

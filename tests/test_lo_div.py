@@ -140,6 +140,23 @@ def test_unordered_or_nan_record_fails():
         lo_frequency_mhz(times, values, SUPPLY, BEGIN, END)
 
 
+def test_repeated_time_stamps_are_read():
+    # a breakpoint written twice, as ngspice does under a noise source
+    times, values = divided(2410e6)
+    twice = np.sort(np.concatenate((np.arange(1, 3001, 7), np.arange(1, 3001, 7))))
+    repeated_times = np.insert(times, twice, times[twice])
+    repeated_values = np.insert(values, twice, values[twice])
+    assert np.sum(np.diff(repeated_times) == 0) > 400
+    assert lo_frequency_mhz(repeated_times, repeated_values, SUPPLY, BEGIN, END) == pytest.approx(2410.0, abs=0.02)
+
+
+def test_time_stepping_back_fails():
+    times, values = divided(2410e6)
+    times[1000], times[1001] = times[1001], times[1000]
+    with pytest.raises(ValueError):
+        lo_frequency_mhz(times, values, SUPPLY, BEGIN, END)
+
+
 def test_file_known_answer(tmp_path):
     times, values = divided(2410e6)
     path = tmp_path / "lo_div.txt"
