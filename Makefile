@@ -51,7 +51,7 @@ crossings: $(EXTRACTED)
 
 # Twelve chain runs (each corner nominal and 5 samples) of about 45 minutes each
 chain_mismatch: $(EXTRACTED)
-	$(SIM) chain --corner ss_cold,ff_cold --at prf_dbm=-50 --samples 5 -j 5 --out build/chain_mismatch
+	$(SIM) chain --corner ss_cold,ff_cold --at prf_dbm=-50 --samples 5 -j 6 --out build/chain_mismatch
 
 chain_strong: $(EXTRACTED)
 	$(SIM) chain --corner tt --at prf_dbm=-20 -j 1 --out build/chain_strong

@@ -106,7 +106,7 @@ The rows and make targets below draw fixed-seed mismatch. Rows run in every CI r
 | Servo loop gain, by hand                | g_loop                                | 10 at ff_cold              | 490                        | 10 at least   | yes   |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ss_cold               | 19.1 MHz                   | 20 MHz at most | yes  |
 | Largest LO step (make lo_sweep_mismatch) | lo_sweep                             | 5 at ff_cold               | 34.4 MHz in 4 of 5 samples | 20 MHz at most | no   |
-| LO levels and duty (lo_swing)          | lo_high, lo_low, lo_duty_low, lo_duty_high and their _mismatch rows | nominal at five corners, 10 at ss_cold and ff_cold | not yet from a whole CI run | 0.85 vdd, 0.15 vdd, 40 to 60% | see text |
+| LO levels and duty (lo_swing)          | lo_high, lo_low, lo_duty_low, lo_duty_high and their _mismatch rows | nominal at five corners, 10 at ss_cold and ff_cold | high 1.033 vdd, low -0.018 vdd, duty 44.9 to 55.3% | 0.85 vdd, 0.15 vdd, 40 to 60% | yes |
 | vg_ref (vg_ref_mismatch_ss_cold, _ff_hot) | bias_op                           | 10 at ss_cold and ff_hot   | 7.2% from nominal          | 10% at most   | yes   |
 | Prescaler at the range ends (prescaler_range_low_mismatch, _high_mismatch) | prescaler_range | 5 at ss_cold and ff_hot | 15.9997 to 16.0001 | 15.9 to 16.1 | yes |
 | Searched LO (make chain_mismatch)       | chain, search on the receiver deck    | 5 at ss_cold, 5 at ff_cold | 2409.99 to 2419.62 MHz, no cal_fail | 2405 to 2425 MHz | yes |
