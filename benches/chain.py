@@ -108,10 +108,12 @@ def receiver_deck(values, control):
 def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
                 blocker_dbm=None, blocker_offset_mhz=12.8, save="", write="", quiet=False):
     """Template values of the receiver deck, and its stop time in ns. A quiet
-    deck has the carrier and the blocker at zero, and holds the same devices
-    and sources as the one that listens. The port noise stays on: its source
-    sets a breakpoint every NOISE_TS, which shortens the steps after it, and
-    the ring's simulated frequency depends on the steps (5.3 MHz at tt)."""
+    deck has the carrier, the blocker and the port noise at zero, and holds
+    the same devices as the one that listens. The noise source's breakpoints
+    stop the search's paused transient ("timestep too small"), so the search
+    runs without them, and a noisy receiver takes shorter steps after each
+    one and sees a faster LO than its search counted (failure note on the
+    noisy chain's breakpoints)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "code.spice").write_text(code_drivers(code) + "\n")
     stop_ns = START_NS + len(pattern) * BIT_NS + 20.0
@@ -129,7 +131,7 @@ def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
         "ENVELOPE": envelope_pwl(pattern),
         "START":    f"{START_NS:.0f}n",
         "STOP":     f"{stop_ns:.0f}n",
-        "NOISE":    noise_source(noise_figure_db),
+        "NOISE":    noise_source(None if quiet else noise_figure_db),
         "BLOCKER":  blocker_source(blocker_peak, (f_lo_mhz + blocker_offset_mhz) * 1e6, pattern),
         "KICK":     KICK.format(vdd=vdd, low=0.8 * vdd),
         "STEP":     STEP,
@@ -139,10 +141,10 @@ def deck_values(folder, code, f_lo_mhz, prf_dbm, pattern, noise_figure_db=None,
     return values, stop_ns
 
 
-def simulate_code(folder, code, blocker_dbm=None, noise_figure_db=None):
+def simulate_code(folder, code, blocker_dbm=None):
     """Frequency in MHz at code as the logic sees it (sixteen times lo_div),
     and vg_ref at the operating point in mV, from the quiet receiver deck."""
-    values, _ = deck_values(folder, code, NOMINAL_LO, -50.0, PATTERN, noise_figure_db, blocker_dbm, quiet=True)
+    values, _ = deck_values(folder, code, NOMINAL_LO, -50.0, PATTERN, blocker_dbm=blocker_dbm, quiet=True)
     try:
         figures = parse_figures(run_ngspice(receiver_deck(values, SEARCH), folder, "code"))
     except SimulationError:
@@ -157,7 +159,7 @@ def simulate_code(folder, code, blocker_dbm=None, noise_figure_db=None):
     return figures["f_mhz"], figures["vg_ref_mv"]
 
 
-def search_code(folder, blocker_dbm=None, noise_figure_db=None):
+def search_code(folder, blocker_dbm=None):
     """The logic's search in Icarus, each code it asks for simulated on the
     quiet receiver deck. Returns the kept code, its count, cal_fail, the
     table and vg_ref of each simulated code."""
@@ -166,8 +168,7 @@ def search_code(folder, blocker_dbm=None, noise_figure_db=None):
     references = {}
 
     def simulate(code):
-        frequency, references[code] = simulate_code(folder / f"code_{next(counter)}", code, blocker_dbm,
-                                                    noise_figure_db)
+        frequency, references[code] = simulate_code(folder / f"code_{next(counter)}", code, blocker_dbm)
         return frequency
 
     result, table = replay(search, simulate, limit=MAX_CODES)
@@ -220,12 +221,10 @@ def main():
 
     # search against the model, codes simulated on demand
     if arguments.code is None:
-        code, count, cal_fail, table, references = search_code(folder, arguments.blocker_dbm,
-                                                               arguments.noise_figure_db)
+        code, count, cal_fail, table, references = search_code(folder, arguments.blocker_dbm)
     else:
         code = arguments.code
-        frequency, reference = simulate_code(folder / "code_0", code, arguments.blocker_dbm,
-                                             arguments.noise_figure_db)
+        frequency, reference = simulate_code(folder / "code_0", code, arguments.blocker_dbm)
         table, references = {code: frequency}, {code: reference}
         count, cal_fail = round(frequency), not 2405 <= frequency <= 2425
     search_s = time.time() - began

@@ -37,9 +37,9 @@ def elements(deck, folder):
     return lines[1:], control
 
 
-def search_deck(folder, code, blocker_dbm=None, noise_figure_db=None):
+def search_deck(folder, code, blocker_dbm=None):
     values, _ = chain.deck_values(folder, code, chain.NOMINAL_LO, -50.0, chain.PATTERN,
-                                  noise_figure_db, blocker_dbm, quiet=True)
+                                  blocker_dbm=blocker_dbm, quiet=True)
     return elements(chain.receiver_deck(values, chain.SEARCH), folder)
 
 
@@ -61,21 +61,11 @@ def assert_same_devices(search, listen):
     {"blocker_dbm": -60.1},
 ])
 def test_search_and_receiver_hold_the_same_devices(tmp_path, options):
-    search, search_control = search_deck(tmp_path / "search", 200, options.get("blocker_dbm"),
-                                         options.get("noise_figure_db"))
+    search, search_control = search_deck(tmp_path / "search", 200, options.get("blocker_dbm"))
     listen, listen_control = listen_deck(tmp_path / "listen", 114, **options)
     assert len(listen) > 20
     assert_same_devices(search, listen)
     assert "stop when" in search_control and "wrdata lo_div.txt" in listen_control
-
-
-def test_noise_source_is_the_same_in_the_search(tmp_path):
-    # its breakpoints set the steps, and with them the simulated ring's frequency
-    search, _ = search_deck(tmp_path / "search", 114, noise_figure_db=13.4)
-    listen, _ = listen_deck(tmp_path / "listen", 114, chain.NOISY, 13.4)
-    noise = [line for line in search if line.startswith("Vnoise")]
-    assert len(noise) == 1 and "trrandom" in noise[0]
-    assert noise == [line for line in listen if line.startswith("Vnoise")]
 
 
 def test_carrier_is_off_in_the_search(tmp_path):
