@@ -34,55 +34,56 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the last whole `signoff run signoff/limenrx.toml`, run by `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (Magic's extraction of `layout/ifamp.py`, capacitance only, with parallel fingers merged by `make extracted`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. The run ends in SIGNOFF OPEN, because the rows that are not measured or not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
+The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the whole `signoff run signoff/limenrx.toml` in the CI run of commit 1e5ec77, `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. That run's noisy chain stopped in its search (failure note on the noisy chain's breakpoints), so its two rows read not measured there; the noisy chain of commit 7616014, run alone in a clean clone, gave 0 '0' bits in error and 22.48 mV of IF noise. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (Magic's extraction of `layout/ifamp.py`, capacitance only, with parallel fingers merged by `make extracted`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. With the noisy rows measured the run ends in SIGNOFF OPEN, because the rows that are not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Bench | Status |
 |---|---|---|---|---|---|---|
 | chain_decode_typ | at most 0 | 0 | bits | tt prf_dbm=-50 | chain | met on the schematic |
 | chain_decode | at most 0 | 0 | bits | tt prf_dbm=-50 | chain | met on the schematic |
-| supply_current | at most 2 | 1.4904 | mA | tt prf_dbm=-50 | chain | met on the schematic |
-| lo_window | at most 10 | 5.608 | MHz | ff_hot | lo_sweep | met on the schematic |
+| supply_current | at most 2 | 1.7831 | mA | tt prf_dbm=-50 | chain | met on the schematic |
+| lo_window | at most 10 | 4.485 | MHz | ff_hot | lo_sweep | met on the schematic |
 | lo_step | at most 20 | 16.13 | MHz | ff_cold | lo_sweep | met on the schematic |
 | prescaler_divide | at least 15.9, at most 16.1 | 16 |  | tt fin_ghz=2.2 | prescaler | met on the schematic |
 | if_gain | at least 40 | 42.011 | dB | ss_cold | ifamp_ac | met on the schematic |
-| if_offset | at most 40 | 13.338 | mV | ff_hot sample 11 | ifamp_offset | met on the schematic |
+| if_offset | at most 40 | 16.227 | mV | ff_hot sample 16 | ifamp_offset | met on the schematic |
 | if_noise | at most 150 | 90.046 | uV | ss_hot | ifamp_noise | met on the schematic |
-| rf_noise_figure | at most 10 | 4.1414 | dB | ff_hot | rf_noise | met on the schematic |
-| rf_stability | at least 45 | 107.64 | deg | ss_cold | rf_stb | met on the schematic |
-| g_loop_stability | at least 45 | 75.518 | deg | ss_cold | g_loop | met on the schematic |
-| startup | at most 1000 | 476.4 | ns | ss_hot | startup | met on the schematic |
+| rf_noise_figure | at most 10 | 4.1336 | dB | ff_cold | rf_noise | met on the schematic |
+| rf_stability | at least 45 | 108.71 | deg | ss_cold | rf_stb | met on the schematic |
+| g_loop_stability | at least 45 | 76.312 | deg | ss_cold | g_loop | met on the schematic |
+| startup | at most 1000 | 506.1 | ns | ss_hot | startup | met on the schematic |
 | model_gain | at most 1 | 0.024 | dB | ff_hot | model | met on the schematic |
 | logic_failures | at most 0 | 0 |  | tt | logic | met |
 | logic_reset | at most 0 | 0 |  | tt | logic | met |
 | flow_setup_slack | at least 0 | 2.241 | ns | tt | flow | met |
 | flow_hold_slack | at least 0 | 0.2188 | ns | tt | flow | met |
 | flow_drc | at most 0 | 0 |  | tt | flow | met |
-| sensitivity_estimate | at most -70 | -66.2 | dBm | ff_cold | sens | missed on the schematic (stretch) |
+| sensitivity_estimate | at most -70 | -65.6 | dBm | ff_hot | sens | missed on the schematic (stretch) |
 | chain_decode_55 | at most 0 | 0 | bits | tt prf_dbm=-55 | chain | met on the schematic (stretch) |
-| noisy_zeros | at most 0 | 0 | bits | tt | chain_noisy | met on the schematic |
-| if_output_noise | at most 40 | 20.03 | mV | tt | chain_noisy | met on the schematic |
+| noisy_zeros | at most 0 |  | bits |  | chain_noisy | not measured |
+| if_output_noise | at most 40 |  | mV |  | chain_noisy | not measured |
 | first_bit_margin | at least 100 | 500 | ns | tt prf_dbm=-50 | chain | met on the schematic |
-| lo_leak | at most 20 | 4.413 | mV | ff_hot | lo_leak | met on the schematic |
+| chain_lo_div | at most 2 | 0.87 | MHz | ff_hot prf_dbm=-50 | chain | met on the schematic |
+| lo_leak | at most 20 | 4.307 | mV | ff_hot | lo_leak | met on the schematic |
 | prescaler_range_low | at least 15.9, at most 16.1 | 16 |  | tt | prescaler_range | met on the schematic |
 | prescaler_range_high | at least 15.9, at most 16.1 | 16 |  | ff_hot | prescaler_range | met on the schematic |
-| gain_nmos_on | at least 100 | 143.79 | uA | ss_cold | rf_noise | met on the schematic |
-| g_at_ref | at most 50 | 2.0429 | mV | ss_hot | rf_noise | met on the schematic |
-| g_burst | at most 50 | 18.297 | mV | ss_cold | mixer_conv | met on the schematic |
-| startup_margin | at most 800 | 476.4 | ns | ss_hot | startup | met on the schematic |
-| mix_start_margin | at most 800 | 488.51 | ns | ss_hot | mix_start | met on the schematic |
-| mix_start_mismatch | at most 800 | 588.83 | ns | ss_hot sample 9 | mix_start | met on the schematic |
-| g_late | at most 20 | 13.165 | mV | ff_hot | mix_start | met on the schematic |
-| g_loop_phases | at least 45 | 50.831 | deg | ss_cold phase=0 | g_loop_fast | met on the schematic |
-| g_loop_gain | at least 10 | 504.71 |  | ff_hot | g_loop | met on the schematic |
-| g_loop_phases_gain | at least 10 | 559.78 |  | ff_hot phase=5 | g_loop_fast | met on the schematic |
-| rf_loop_gain | at least 5 | 15.859 |  | ff_hot | rf_stb | met on the schematic |
-| input_cap | at most 80 | 33.884 | fF | ss_hot | rf_input | met on the schematic |
-| input_match | at most -10 | -11.95 | dB | ss_cold | rf_input | met on the schematic |
+| gain_nmos_on | at least 100 | 139.38 | uA | ff_cold | rf_noise | met on the schematic |
+| g_at_ref | at most 50 | 2.0651 | mV | ss_hot | rf_noise | met on the schematic |
+| g_burst | at most 50 | 18.197 | mV | ss_cold | mixer_conv | met on the schematic |
+| startup_margin | at most 800 | 506.1 | ns | ss_hot | startup | met on the schematic |
+| mix_start_margin | at most 800 | 510.72 | ns | ss_hot | mix_start | met on the schematic |
+| mix_start_mismatch | at most 800 | 570.8 | ns | ss_hot sample 2 | mix_start | met on the schematic |
+| g_late | at most 20 | 13.206 | mV | ff_hot | mix_start | met on the schematic |
+| g_loop_phases | at least 45 | 54.673 | deg | ss_cold phase=0 | g_loop_fast | met on the schematic |
+| g_loop_gain | at least 10 | 477.93 |  | ff_hot | g_loop | met on the schematic |
+| g_loop_phases_gain | at least 10 | 529.8 |  | ff_hot phase=5 | g_loop_fast | met on the schematic |
+| rf_loop_gain | at least 5 | 15.915 |  | ff_hot | rf_stb | met on the schematic |
+| input_cap | at most 80 | 34.102 | fF | ss_hot | rf_input | met on the schematic |
+| input_match | at most -10 | -11.725 | dB | ss_cold | rf_input | met on the schematic |
 | detector_step | at least 2 | 2.4956 |  | ss_hot | envdet_step | met on the schematic |
 | slicer_tail | at least 0.15 | 0.22275 | V | ss_cold | envdet_step | met on the schematic |
-| detector_step_mismatch | at least 2 | 2.3732 |  | ss_hot sample 3 | envdet_step | met on the schematic |
-| slicer_hysteresis_low | at least 10 | 17.638 | mV | ff_cold sample 7 | envdet_step | met on the schematic |
-| slicer_hysteresis_high | at most 40 | 28.825 | mV | ss_cold sample 5 | envdet_step | met on the schematic |
+| detector_step_mismatch | at least 2 | 2.36 |  | ss_hot sample 3 | envdet_step | met on the schematic |
+| slicer_hysteresis_low | at least 10 | 14.046 | mV | ff_cold sample 4 | envdet_step | met on the schematic |
+| slicer_hysteresis_high | at most 40 | 28.364 | mV | ss_cold sample 6 | envdet_step | met on the schematic |
 | if_gain_floor | at least 40 | 43.479 | dB | ss_cold | ifamp_ac | met on the schematic |
 | if_gain_ceiling | at most 47 | 46.878 | dB | ff_hot | ifamp_ac | met on the schematic |
 | model_hp_pole | at most 1.25 | 0.9804 | MHz | ff_cold | model | met on the schematic |
@@ -95,6 +96,18 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | search_table_ff_cold | at most 0 | 0 |  | tt | logic | met |
 | search_table_ff_hot | at most 0 | 0 |  | tt | logic | met |
 | search_prescaler_skip | at most 0 | 0 |  | tt | logic | met |
+| lo_high | at least 0.85 | 1.0324 |  | ff_hot | lo_swing | met on the schematic |
+| lo_low | at least -0.15, at most 0.15 | -0.0355 |  | ss_cold | lo_swing | met on the schematic |
+| lo_duty_low | at least 40 | 50.54 | % | ss_cold | lo_swing | met on the schematic |
+| lo_duty_high | at most 60 | 52.53 | % | ff_hot | lo_swing | met on the schematic |
+| lo_high_mismatch | at least 0.85 | 1.0328 |  | ff_cold sample 8 | lo_swing | met on the schematic |
+| lo_low_mismatch | at least -0.15, at most 0.15 | -0.0361 |  | ss_cold sample 3 | lo_swing | met on the schematic |
+| lo_duty_low_mismatch | at least 40 | 44.874 | % | ss_cold sample 10 | lo_swing | met on the schematic |
+| lo_duty_high_mismatch | at most 60 | 55.252 | % | ss_cold sample 4 | lo_swing | met on the schematic |
+| vg_ref_mismatch_ss_cold | at least 0.3492, at most 0.4268 | 0.41593 | V | ss_cold sample 7 | bias_op | met on the schematic |
+| vg_ref_mismatch_ff_hot | at least 0.2805, at most 0.3428 | 0.33174 | V | ff_hot sample 7 | bias_op | met on the schematic |
+| prescaler_range_low_mismatch | at least 15.9, at most 16.1 | 16 |  | ss_cold sample 1 | prescaler_range | met on the schematic |
+| prescaler_range_high_mismatch | at least 15.9, at most 16.1 | 16 |  | ff_hot sample 1 | prescaler_range | met on the schematic |
 
 The sensitivity is an estimate and is labelled so. It combines the gain stage's .noise figure, the front end's gain from a short transient and the IF amplifier's .noise, adds 3 dB for the image, and assumes a 12 dB detection SNR over the IF noise bandwidth. The mixer core's own noise is left out, because ngspice has no periodic noise analysis. model_gain and model_hp_pole come from the model bench, which fits the model at each corner and compares a 25 MHz tone through the model with one through the extracted IF amplifier. The flow rows come from one run of the kit's stock OpenROAD flow on lo_cal, timed at the slow and fast Liberty corners with a 5% derate, and print under tt because no process corner of the analog blocks applies. The run also caught every planted fault (four in this configuration, the layout fault in the IF amplifier's), and its goals are open on the two lo_drift supply goals, whose bench is run by hand (see the note on the LO path).
 
@@ -102,70 +115,63 @@ The chain bench at each corner gave the figures below in the same run. The data 
 
 | Corner | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Recovery (ns) | First bit margin (ns) | Bench time (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 114 | 2413.16 | 0 | 1.4904 | 98.0 | 0.0 | 500.0 | 1015 |
-| ss_cold | 454 | 2415.32 | 0 | 1.3109 | 107.4 | 0.0 | 500.0 | 954 |
-| ss_hot | 397 | 2414.75 | 0 | 1.4091 | 119.3 | 0.0 | 500.0 | 939 |
-| ff_cold | 23 | 2421.67 | 0 | 1.5720 | 82.4 | 0.0 | 500.0 | 1102 |
-| ff_hot | 21 | 2420.25 | 0 | 1.7204 | 75.3 | 0.0 | 500.0 | 1052 |
-| tt -55 | 114 | 2413.16 | 0 | 1.4881 | 102.5 | 0.0 | 500.0 | 1100 |
+| tt | 121 | 2416.99 | 0 | 1.7831 | 104.0 | 0.0 | 500.0 | 1541 |
+| ss_cold | 479 | 2415.48 | 0 | 1.6146 | 135.4 | 0.0 | 500.0 | 1436 |
+| ss_hot | 420 | 2415.63 | 0 | 1.7220 | 112.2 | 0.0 | 500.0 | 1415 |
+| ff_cold | 25 | 2410.54 | 0 | 1.8674 | 81.3 | 0.0 | 500.0 | 1790 |
+| ff_hot | 24 | 2419.97 | 0 | 2.0295 | 76.0 | 0.0 | 500.0 | 1573 |
+| tt -55 | 121 | 2416.99 | 0 | 1.7808 | 76.1 | 0.0 | 500.0 | 1277 |
 
 The runs at the crossed corners and under mismatch, with the misses that stand in `signoff/pending`, are in the note "limenrx corners, crossings and mismatch".
 
 ### 2.1 CI time
 
-The last whole CI run (`.ci/run` in a clean clone of commit f906e97, 8 cores, with the machine to itself) took 42.2 minutes of wall time on this machine. It passed: SIGNOFF PASS for the IF amplifier, and SIGNOFF OPEN for the receiver with all 55 spec items met, the four faults caught and the two lo_drift goals open. The machine ran unchanged decks about 28% faster than in the run before (lo_sweep at tt in 520 s against 719 s, the chain's search in 151 to 178 s against 202 to 247 s), so at that run's speed this commit would take about 55 minutes. The two runs before took 61.0 minutes (commit 67612ab) and 89.3 minutes (the commit that added the model records) on this machine.
+A whole CI run takes longer than the 45 minutes that it may take on 8 cores. The last two runs, each `.ci/run` in a clean clone, took 76.4 minutes (commit 6f2816b, with the machine to itself) and 58.7 minutes (commit 1e5ec77, with the machine to itself until its fault reruns, which shared it with 13 other simulations) of wall time on this machine, and the chains set that time. Both ended in SIGNOFF FAIL for the receiver on the noisy chain alone (failure note on the noisy chain's breakpoints), with every other spec item met, the four faults caught and the two lo_drift goals open, and SIGNOFF PASS for the IF amplifier. The commit after them, 7616014, keeps the noisy chain's search quiet again. Its noisy chain, run alone in a clean clone, decoded its '0' bits with no error, with 22.48 mV of IF noise and lo_div 5.34 MHz above the search's count.
 
-The commit that tapers the LO buffers, adds the lo_swing, vg_ref, prescaler-mismatch and chain_lo_div rows and moves the chain's search onto the receiver deck was run once with `.ci/run` in a clean clone while 5 to 9 other simulations shared the 8 cores. The unit tests (271) and `signoff run signoff/ifamp.toml` (SIGNOFF PASS) finished, but every chain run and three lo_sweep runs passed their benches' time limits in that load, so the run shows neither the 45-minute bound nor the receiver's rows, and the table above is still that of commit f906e97. In the loaded runs a chain's search took 178 to 194 s of CPU time on the receiver deck (151 to 261 s on the ring deck before), and its receiver transient took more than 23 CPU-minutes against 14.3 before, because the four-stage buffers add seven inverters that switch at the LO. The new benches cost 36 s of CPU a run for lo_swing at tt in the loaded machine (25 runs), 2 s for bias_op (20 runs with samples), and prescaler_range ends at 52 ns in place of 100 ns, 62 s a run against 98 s, with 20 runs in place of 5.
+The run is two chain runs long. signoff starts the runs in the order of the rows, with the locked rows first. The five -50 dBm chain runs start first, and in the run of commit 1e5ec77 took 23.6 to 29.8 minutes, search included. The -55 dBm chain, the last locked row, and the noisy chain, the project's first row, started 29.3 minutes into the receiver's run, when the runs of the rows before them had started, and the -55 dBm chain took 21.3 minutes. The faults' reruns follow the rows (237 s in the run of commit 6f2816b). A chain run is a search of about 9 code runs (123 to 135 s of CPU time) and a receiver transient of 3.32 us at a 20 ps step (1126 to 1625 s), about 166000 time points at four to five Newton iterations each over 302 transistors, with device evaluation taking three quarters of the time (ngspice's rusage over the first 60 ns at ss_cold). By the run's own order and times, the whole run would end within 45 minutes only with chain runs near 13 minutes (a list-scheduling estimate, not a run).
 
-The run is two chain runs long. signoff starts the runs in the order of the rows, with the locked rows first (checked with a small configuration of sleeping command benches). The five -50 dBm chain runs start first and took 15.6 to 18.4 minutes. The -55 dBm chain, the last locked row, started 20.5 minutes into the receiver's run, when the benches of the rows before it had started, and took 18.3 minutes with its search. The noisy chain, the project's first row, started with it, and every other bench ended earlier. The faults' reruns took 127 s after that.
+Two cuts were measured and not kept. ngspice's device bypass cut the chain deck's CPU by 19% and lo_sweep's by 18%, but let the operating point stop on a false state in two of six chain samples (failure note on the simulator's bypass). With bypass on, a 25 ps step cap cut the chain deck by a further 12% over its first 60 ns, but it moves the simulated ring further from a vanishing step, by the square law of the failure note on the listening step, so the step stays at 20 ps. The four-stage LO buffers cost 15% of the chain deck's CPU against the buffers before them (26.9 s against 23.4 s over the first 60 ns at ss_cold, side by side on the machine, both with bypass on). The machine's speed moves between runs by more than that: the run of commit f906e97 took 42.2 minutes with chain runs of 939 to 1102 s.
 
-The changes since the run of 89.3 minutes are listed below.
-
-- The chain holds both ring phases high in its operating point, so both mixer switches conduct and the IF amplifier starts balanced. Data stays low from the start at every corner, so the pattern starts at 300 ns in place of 900 ns, and the transient is 3.32 us long in place of 3.92 us. Every corner decoded with the same codes as before, supply currents within 0.003 mA and data delays within 13 ns.
-- The receiver's benches simulate the IF amplifier's extraction with its parallel fingers merged (92 MOS devices as 26, see the IF amplifier layout note). The first 400 ns of the tt chain, run alone on both netlists, gave the same supply current and Newton iteration count in 20% less CPU time, and the run of commit 67612ab gave the same chain figures as the run before it to every printed digit. The mismatch rows draw their samples on the merged devices, so their worst samples moved (if_offset 13.34 mV at ff_hot against 12.05 mV at ss_cold).
-- sens_gain runs with a 12 ps step in place of 4 ps, which moved the front end's gain by 0.02 dB at tt and cut the sens bench from 266 s to 50 s.
-- The start-up record ends at 800 ns in place of 1 us, 230 ns after the slowest corner is ready, and a block that has not settled by then fails the bench instead of printing a lower bound. startup, mixer_conv, lo_leak and sens_gain run with KLU. Their figures are those of the run before.
-
-A start from the ring's metastable point, with both LO phases low, left the mixer servo in a stuck state (see the failure note on the chain's balanced start). The lo_sweep windows stay at 4.4 ns, because the lowest codes at ss_cold need them to show four edges (failure note on the sweep window).
-
-The CPU time of each bench at one corner (tt, one run each, from the run folders' times in the same run on this machine) is listed below, with the whole bench over its corners, samples and parameters. The faults' reruns (127 s of wall time) are not in it. The benches used 259 CPU-minutes in all, against 582 in the run of 89.3 minutes and the 200 that would let a two-core machine finish CI within two hours.
+The CPU time of each bench in the run of commit 1e5ec77 is listed below, from the run folders' times with eight runs sharing the 8 cores, with the whole bench over its corners, samples and parameters. The faults' reruns are not in it. The noisy chain's line is the CPU time of its run alone on commit 7616014 (search 158 s, receiver transient 1567 s, with 13 simulations on the 8 cores), because in the run of commit 1e5ec77 it stopped in its search. The benches that this commit's rows added take 12.6 CPU-minutes for lo_swing (25 runs of about 30 s), 15.3 for prescaler_range (15 runs, 10 of them mismatch samples) and 0.1 for bias_op (20 runs).
 
 | Bench | One run at tt (s) | Runs | All runs (CPU-min) |
 |---|---|---|---|
-| chain | 1015 | 6 | 102.7 |
-| lo_sweep | 520 | 5 | 45.3 |
-| chain_noisy | 1116 | 1 | 18.6 |
-| lo_leak | 212 | 5 | 18.0 |
-| mixer_conv | 220 | 5 | 17.6 |
-| startup | 210 | 5 | 17.2 |
-| prescaler_range | 98 | 5 | 7.6 |
-| prescaler |  | 30 | 7.5 |
-| flow | 442 | 1 | 7.4 |
-| model | 50 | 5 | 4.4 |
-| sens | 52 | 5 | 4.3 |
-| envdet_step | 3 | 55 | 3.3 |
-| mix_start | 6 | 25 | 2.3 |
-| ifamp_offset |  | 150 | 1.6 |
-| g_loop_fast |  | 30 | 0.4 |
-| logic | 17 | 1 | 0.3 |
-| rf_noise | 3 | 5 | 0.2 |
+| chain | 1542 | 6 | 150.6 |
+| lo_sweep | 851 | 5 | 67.2 |
+| chain_noisy | 1725 | 1 | 28.8 |
+| startup | 294 | 5 | 25.5 |
+| mixer_conv | 243 | 5 | 20.3 |
+| lo_leak | 247 | 5 | 19.4 |
+| prescaler_range | 65 | 15 | 15.3 |
+| lo_swing | 31 | 25 | 12.6 |
+| prescaler |  | 30 | 8.9 |
+| flow | 443 | 1 | 7.4 |
+| sens | 50 | 5 | 4.6 |
+| model | 49 | 5 | 4.4 |
+| envdet_step | 4 | 55 | 4.0 |
+| mix_start | 6 | 25 | 2.7 |
+| ifamp_offset |  | 150 | 1.7 |
+| g_loop_fast |  | 30 | 0.6 |
+| logic | 14 | 1 | 0.2 |
+| rf_noise | 2 | 5 | 0.1 |
+| bias_op |  | 20 | 0.1 |
 | rf_input | 1 | 5 | 0.1 |
 | rf_stb | 1 | 5 | 0.1 |
 | g_loop | 1 | 5 | 0.1 |
-| ifamp_ac | 0 | 5 | 0.1 |
-| ifamp_noise | 0 | 5 | 0.0 |
-| all | | 364 | 259 |
+| ifamp_ac | 1 | 5 | 0.1 |
+| ifamp_noise | 1 | 5 | 0.1 |
+| all | | 419 | 375 |
 
 ## 3 Commands
 
 The main job and the tests run from a clean clone with these two commands.
 
 ```
-make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 20 minutes on 8 cores
-make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 45 minutes on 8 cores
+make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 25 minutes on 8 cores
+make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 60 minutes on 8 cores
 ```
 
-`make chain` runs its two input levels side by side, one core each, and each run is about 3 minutes of search and 14 minutes of receiver transient on a machine to itself (the chain at tt in the whole CI run of commit f906e97, with the search then on a smaller deck). It leaves a run folder for each level in `build/signoff/limenrx.sim.chain/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx.sim.chain/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is that of section 2.1. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
+`make chain` runs its two input levels side by side, one core each, and each run is about 2 minutes of search and 19 to 23 minutes of receiver transient (the chain at tt in the CI run of commit 1e5ec77: 125 s and 1385 s of CPU time at -50 dBm, 124 s and 1126 s at -55 dBm). It leaves a run folder for each level in `build/signoff/limenrx.sim.chain/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx.sim.chain/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is that of section 2.1. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
 
 A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Verilator (for the model records), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
 

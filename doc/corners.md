@@ -110,7 +110,7 @@ The rows and make targets below draw fixed-seed mismatch. Rows run in every CI r
 | vg_ref (vg_ref_mismatch_ss_cold, _ff_hot) | bias_op                           | 10 at ss_cold and ff_hot   | 7.2% from nominal          | 10% at most   | yes   |
 | Prescaler at the range ends (prescaler_range_low_mismatch, _high_mismatch) | prescaler_range | 5 at ss_cold and ff_hot | 15.9997 to 16.0001 | 15.9 to 16.1 | yes |
 | Searched LO (make chain_mismatch)       | chain, search on the receiver deck    | 5 at ss_cold, 5 at ff_cold | 2409.99 to 2419.62 MHz, no cal_fail | 2405 to 2425 MHz | yes |
-| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 5 at ss_cold, 5 at ff_cold | not measured, the receiver runs did not finish | 0 | not shown |
+| Chain bit errors (make chain_mismatch)  | chain, extracted IF amplifier         | 5 at ss_cold, 5 at ff_cold | 0 in every sample (section 4.1) | 0 | yes |
 
 The IF, detector and slicer figures come from runs on the extracted IF amplifier with the other blocks as schematics. The mixer figures come from the schematic after the servo change recorded in the design review table (S2 and S5). The misses are listed in `signoff/pending` with their figures. The LO step misses at the carries into bits 5 and 6, where a bit 5 leg of 0.35 um res_high_po must match the sum of the five legs below it. The ff_cold rows by hand (mix_start, rf_noise and g_loop with 10 samples each, `signoff sim ... --corner ff_cold --samples 10`) were run again with the eight-finger transconductor replica and now hold. Before it, the gain NMOS current fell to 70 uA and node g took 1.9 us in 2 of 10 samples.
 
@@ -122,9 +122,26 @@ Two more runs of samples 1 and 3, with the new start and the pattern moved to 1.
 
 ### 4.1 The chain under mismatch with the tapered LO buffers
 
-The LO buffers now taper over four stages (failure note on the LO buffers), and the chain searches on its own receiver deck, so a sample's search and its receiver draw the same devices (vg_ref at the operating point agrees to every printed digit between the two runs). `make chain_mismatch` now runs 5 fixed-seed samples at ss_cold and 5 at ff_cold. In its first run every search ended in the window without cal_fail, with codes 457 to 494 at 2415.10 to 2415.53 MHz at ss_cold and codes 24 to 27 at 2409.99 to 2419.62 MHz at ff_cold (chain, IF amplifier extracted, other blocks schematic, both runs at a 20 ps step). Sample 2 at ss_cold, whose prescaler had stopped at code 384 with the old buffers (failure note on the prescaler that stops), searched to code 479. vg_ref at the operating point was 369.6 to 403.1 mV at ss_cold against 388.0 mV nominal.
+The LO buffers taper over four stages (failure note on the LO buffers), and the chain searches on its own receiver deck, so a sample's search and its receiver draw the same devices: vg_ref at the operating point agrees to every printed digit between the two runs of each sample below. `make chain_mismatch` runs the nominal case and 5 fixed-seed samples at ss_cold and at ff_cold. It was run on commit 1e5ec77, whose chain bench and blocks are those of this note, with its twelve runs side by side (the target's command with -j 12 in place of its -j 6) and the noisy chain beside them, 13 simulations on 8 cores (chain at -50 dBm, IF amplifier extracted, other blocks schematic, search and receiver at a 20 ps step). Ten of its twelve runs ended. Samples 1 and 5 at ff_cold searched to codes 25 and 26 and then passed the bench's 50-minute limit in their receiver transients, so their receiver decks, as the bench wrote them in their run folders, were run again by hand with ngspice (38.5 minutes each, with 10 simulations on the 8 cores) and read by the chain bench's own code (`benches/chain.py` with its search replaced by the code, count and vg_ref that the sample's own search had kept). vg_ref agrees with the search to every printed digit in both.
 
-The receiver transients of that run did not finish. The machine ran the whole CI run, the sweeps of the new buffers and other chains at the same time, with 15 to 17 simulations on 8 cores, and every chain run passed the bench's 50-minute limit in its receiver transient and was stopped without figures. A second run of the nominal case and samples 1 and 2 at ss_cold, started later, met the same limit on the same loaded machine. Whether every sample decodes is therefore not shown yet, and the target stays in `signoff/pending`. On a machine to itself a chain run takes about 20 minutes.
+| Corner and sample | Code | Searched LO (MHz) | vg_ref (mV) | lo_div from count (MHz) | Bit errors | Supply (mA) | Data delay (ns) |
+|-------------------|------|-------------------|-------------|-------------------------|------------|-------------|-----------------|
+| ss_cold nominal   | 479  | 2415.48           | 388.0       | 0.49                    | 0          | 1.6146      | 135.4           |
+| ss_cold sample 1  | 470  | 2415.31           | 379.8       | 0.15                    | 0          | 1.5848      | 109.8           |
+| ss_cold sample 2  | 479  | 2415.47           | 377.0       | 0.42                    | 0          | 1.5713      | 148.8           |
+| ss_cold sample 3  | 493  | 2415.10           | 403.1       | 0.00                    | 0          | 1.6085      | 130.4           |
+| ss_cold sample 4  | 457  | 2415.53           | 376.2       | 0.56                    | 0          | 1.6283      | 133.3           |
+| ss_cold sample 5  | 494  | 2415.21           | 369.6       | 0.00                    | 0          | 1.5875      | 114.6           |
+| ff_cold nominal   | 25   | 2410.54           | 307.2       | 0.79                    | 0          | 1.8674      | 81.3            |
+| ff_cold sample 1  | 25   | 2419.43           | 300.7       | 0.50                    | 0          | 1.8389      | 67.2            |
+| ff_cold sample 2  | 25   | 2409.99           | 298.2       | 0.61                    | 0          | 1.8115      | 85.6            |
+| ff_cold sample 3  | 27   | 2419.62           | 319.2       | 0.54                    | 0          | 1.8623      | 83.1            |
+| ff_cold sample 4  | 24   | 2419.09           | 297.6       | 0.79                    | 0          | 1.8920      | 84.4            |
+| ff_cold sample 5  | 26   | 2413.11           | 292.1       | 0.11                    | 0          | 1.8385      | 64.9            |
+
+Every sample decodes 0 1011 0 with no bit error, and data stayed low from the LO's start until the first '1' in every run (recovery 0 ns, first bit margin 500 ns). Sample 2 at ss_cold, whose prescaler had stopped at code 384 with the old buffers (failure note on the prescaler that stops), searched to code 479, and samples 1 and 3, which decoded no '1' with the old buffers, decode every bit. The runs that ended took 2550 to 2689 s of wall time each at ss_cold and 2930 to 2994 s at ff_cold, search included, on the shared machine.
+
+A first run of the same target with ngspice's device bypass on is not part of this record: bypass let the operating point of samples 3 and 4 at ss_cold stop on a false state with vg_ref at the supply, and both then decoded no '1' (failure note on the simulator's bypass).
 
 ## 5 Device mismatch
 

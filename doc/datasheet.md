@@ -303,7 +303,7 @@ The receiver has the limitations below. The open items among them also stand in 
 - On transistors the chain decodes the pattern 0 1011 0 once at each corner. The bit error rate comes from the model (section 11).
 - At two crossed corners the IF gain leaves its limits. It falls to 39.73 dB at sf, 0 C, 1.62 V against at least 40 dB, and reaches 48.25 dB at 25 MHz at fs, 70 C, 1.98 V against at most 47 dB (make crossings, extracted), because the tail currents of stages 2 to 5 follow the supply.
 - Under fixed-seed mismatch the ring's step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples, against 20 MHz (make lo_sweep_mismatch, schematic).
-- Under fixed-seed mismatch at ss_cold, two of three chain samples decoded no '1' with the earlier LO buffers, whose minimum first stage lost its swing (design review, R22). With the four-stage buffers every search of 5 samples at ss_cold and 5 at ff_cold ends in the window, and whether every sample decodes has not been shown (note "limenrx corners, crossings and mismatch", section 4.1).
-- The LO buffers draw about 270 uA more than the figures of section 7, which predate them (ring 979 uA at tt in lo_sweep at code 118). The total at tt is then about 1.76 mA, an estimate from the block currents, within the 2.0 mA limit.
+- On transistors the whole chain runs under fixed-seed mismatch at two corners only. With the four-stage LO buffers, 5 samples at ss_cold and 5 at ff_cold each search into the window and decode every bit (make chain_mismatch on commit 1e5ec77, two of its runs repeated by hand, note "limenrx corners, crossings and mismatch", section 4.1). With the earlier buffers two of three samples at ss_cold decoded no '1' (design review, R22).
+- The LO buffers draw about 270 uA more than the figures of section 7, which predate them (ring 979 uA at tt in lo_sweep at code 118). The chain with them draws 1.783 mA at tt (supply_current, CI run of commit 1e5ec77), within the 2.0 mA limit, and 2.030 mA at ff_hot, where no limit applies.
 - The supply must rise within 3 us, and a supply dip can disturb the mixer servo's start-up phases (section 5).
 - The bias draws 107 uA, the mixer 236 uA and the ring 763 uA at tt, against budgets of 60, 160 and 600 uA (section 7). The total stays within the 2.0 mA limit.
