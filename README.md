@@ -111,7 +111,7 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 
 The sensitivity is an estimate and is labelled so. It combines the gain stage's .noise figure, the front end's gain from a short transient and the IF amplifier's .noise, adds 3 dB for the image, and assumes a 12 dB detection SNR over the IF noise bandwidth. The mixer core's own noise is left out, because ngspice has no periodic noise analysis. model_gain and model_hp_pole come from the model bench, which fits the model at each corner and compares a 25 MHz tone through the model with one through the extracted IF amplifier. The flow rows come from one run of the kit's stock OpenROAD flow on lo_cal, timed at the slow and fast Liberty corners with a 5% derate, and print under tt because no process corner of the analog blocks applies. The run also caught every planted fault (four in this configuration, the layout fault in the IF amplifier's), and its goals are open on the two lo_drift supply goals, whose bench is run by hand (see the note on the LO path).
 
-The chain bench at each corner gave the figures below in the same run. The data delay is the largest delay of a data edge after the source edge that caused it. The recovery is the time after which data stays low from the LO's start until the first '1', and the first bit's margin is how long before the first bit's hold window that was. The ring starts with both phases high in the operating point, so both mixer switches conduct, data stays low from the start, and the pattern starts at 300 ns. The bench time includes the search.
+The chain bench at each corner gave the figures below in the CI run of commit 1e5ec77. The data delay is the largest delay of a data edge after the source edge that caused it. The recovery is the time after which data stays low from the LO's start until the first '1', and the first bit's margin is how long before the first bit's hold window that was. The ring starts with both phases high in the operating point, so both mixer switches conduct, data stays low from the start, and the pattern starts at 300 ns. The bench time includes the search.
 
 | Corner | Searched code | f_LO (MHz) | Bit errors | Supply (mA) | Data delay (ns) | Recovery (ns) | First bit margin (ns) | Bench time (s) |
 |---|---|---|---|---|---|---|---|---|
