@@ -9,9 +9,11 @@ Vdd    vdd 0 {vdd}
 Ibias  vdd ibias 10u
 Xbias  vdd 0 ibias nb_mix nb_if nb_det pb_slc vg_ref vcm vb_det bias
 
-* The noise figure is the total output noise over the part due to the port
-* resistor alone. That part is taken as the difference between copy a, whose
-* port resistor is noisy, and copy b, whose port resistor is noiseless.
+* The noise figure is defined with the source at 290 K, but the port resistor
+* makes its noise at the corner's temperature. Copy a's port resistor is noisy
+* and copy b's is noiseless, so total_b is the output noise without the port,
+* total_a - total_b is the port's part at T, and F = 1 + total_b/(total_a -
+* total_b) * T/290 K.
 Vpa    src_a 0 dc 0 ac 1
 Rpa    src_a port_a 50
 Xmat_a port_a rf_a 0 board_match
@@ -50,7 +52,8 @@ noise v(xmix_a.out) Vpa lin 1 2.44g 2.44g
 noise v(xmix_b.out) Vpb lin 1 2.44g 2.44g
 let total_a = noise1.onoise_spectrum^2
 let total_b = noise2.onoise_spectrum^2
-let nf_db = 10*log10(total_a/(total_a - total_b))
+let port_k = @rpa[temp] + 273.15
+let nf_db = 10*log10(1 + total_b/(total_a - total_b)*port_k/290)
 print nf_db
 .endc
 .end
