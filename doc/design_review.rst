@@ -358,6 +358,12 @@ below was shown with a run.
        the bits decoded.
      - A unit test that runs ``make -n chain`` in a copy of the tracked
        files and checks that the extraction comes before the bench
+   * - R30
+     - rf_noise referred the port's noise to the corner's temperature, not
+       290 K, so the noise figure read 0.46 dB low at ff_hot.
+     - Minor
+     - F = 1 + total_b / (total_a - total_b) x T / 290 K.
+     - ``rf_noise_figure`` (rf_noise, every corner)
 
 5 Review of the LO buffer change
 ================================

@@ -1,6 +1,6 @@
 # limenrx
 
-limenrx is a 2.44 GHz on-off-keyed command receiver for body-worn sensor chips on SKY130. It decodes 2 Mb/s OOK from a -50 dBm carrier with about 1.4 mA from a 1.62 to 1.98 V supply over 0 to 70 C. It is an uncertain-IF receiver. A free-running ring oscillator is set about 25 MHz below the carrier by a digital search against a 16 MHz reference, and a wide 5 to 50 MHz IF amplifier passes whatever IF results. Each of the five IF stages splits its tail current source into two halves joined by a MIM capacitor. That puts a zero at DC in every stage, so stage offsets are not amplified down the chain and no die needs trim.
+limenrx is a 2.44 GHz on-off-keyed command receiver for body-worn sensor chips on SKY130. It decodes 2 Mb/s OOK from a -50 dBm carrier with about 1.8 mA from a 1.62 to 1.98 V supply over 0 to 70 C. It is an uncertain-IF receiver. A free-running ring oscillator is set about 25 MHz below the carrier by a digital search against a 16 MHz reference, and a wide 5 to 50 MHz IF amplifier passes whatever IF results. Each of the five IF stages splits its tail current source into two halves joined by a MIM capacitor. That puts a zero at DC in every stage, so stage offsets are not amplified down the chain and no die needs trim.
 
 Every analog block is a hand-written ngspice subcircuit on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The search logic is synthesisable SystemVerilog and goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model of the receiver takes its parameters from block simulations at each corner, and its LO part stands in for the ring during the search.
 
@@ -34,7 +34,7 @@ The blocks, their files and their supply current at the typical corner are liste
 
 ## 2 Results
 
-The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the whole `signoff run signoff/limenrx.toml` in the CI run of commit 7616014, `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (Magic's extraction of `layout/ifamp.py`, capacitance only, with parallel fingers merged by `make extracted`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. With the noisy rows measured the run ends in SIGNOFF OPEN, because the rows that are not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
+The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md` of the whole `signoff run signoff/limenrx.toml` in the CI run of commit e3f9e73, `.ci/run` in a clean clone on 8 cores (section 2.1), with the bench that made each figure added. The IF amplifier's rows (if_gain, if_offset, if_noise, if_gain_floor, if_gain_ceiling) and every bench that instantiates it, the chain included, simulate its extracted netlist (Magic's extraction of `layout/ifamp.py`, capacitance only, with parallel fingers merged by `make extracted`). signoff's table calls those figures schematic, because their benches also hold schematic blocks (bias, detector). Every other analog figure comes from the schematic netlists, with junction areas and estimated wire loads. Worst is the worst value over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) and their samples, and Where names the corner that gave it. With the noisy rows measured the run ends in SIGNOFF OPEN, because the rows that are not met stand in `signoff/pending`. `signoff run signoff/ifamp.toml`, the IF amplifier alone as a drawn block, ends in SIGNOFF PASS with zero DRC errors in KLayout and Magic, an LVS match, and its planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | if_gain | at least 40 | 42.011 | dB | ss_cold | ifamp_ac | met on the schematic |
 | if_offset | at most 40 | 16.227 | mV | ff_hot sample 16 | ifamp_offset | met on the schematic |
 | if_noise | at most 150 | 90.046 | uV | ss_hot | ifamp_noise | met on the schematic |
-| rf_noise_figure | at most 10 | 4.1336 | dB | ff_cold | rf_noise | met on the schematic |
+| rf_noise_figure | at most 10 | 4.5957 | dB | ff_hot | rf_noise | met on the schematic |
 | rf_stability | at least 45 | 108.71 | deg | ss_cold | rf_stb | met on the schematic |
 | g_loop_stability | at least 45 | 76.312 | deg | ss_cold | g_loop | met on the schematic |
 | startup | at most 1000 | 506.1 | ns | ss_hot | startup | met on the schematic |
@@ -57,7 +57,7 @@ The table below comes from `build/signoff/limenrx/spec/values.csv` and `table.md
 | flow_setup_slack | at least 0 | 2.241 | ns | tt | flow | met |
 | flow_hold_slack | at least 0 | 0.2188 | ns | tt | flow | met |
 | flow_drc | at most 0 | 0 |  | tt | flow | met |
-| sensitivity_estimate | at most -70 | -65.6 | dBm | ff_hot | sens | missed on the schematic (stretch) |
+| sensitivity_estimate | at most -70 | -65.5 | dBm | ff_hot | sens | missed on the schematic (stretch) |
 | chain_decode_55 | at most 0 | 0 | bits | tt prf_dbm=-55 | chain | met on the schematic (stretch) |
 | noisy_zeros | at most 0 | 0 | bits | tt | chain_noisy | met on the schematic |
 | if_output_noise | at most 40 | 22.48 | mV | tt | chain_noisy | met on the schematic |
@@ -126,7 +126,7 @@ The runs at the crossed corners and under mismatch, with the misses that stand i
 
 ### 2.1 CI time
 
-A whole CI run takes longer than the 45 minutes that it may take on 8 cores. The run of commit 7616014 (`.ci/run` in a clean clone) passed: all 68 spec items met, the four faults caught, the two lo_drift goals open (SIGNOFF OPEN), and SIGNOFF PASS for the IF amplifier. It took 73.9 minutes, with two hand reruns of chain samples sharing the machine for its first 40 minutes. The last two runs, each `.ci/run` in a clean clone, took 76.4 minutes (commit 6f2816b, with the machine to itself) and 58.7 minutes (commit 1e5ec77, with the machine to itself until its fault reruns, which shared it with 13 other simulations) of wall time on this machine, and the chains set that time. Both ended in SIGNOFF FAIL for the receiver on the noisy chain alone (failure note on the noisy chain's breakpoints), with every other spec item met, the four faults caught and the two lo_drift goals open, and SIGNOFF PASS for the IF amplifier. The commit after them, 7616014, keeps the noisy chain's search quiet again. Its noisy chain, run alone in a clean clone, decoded its '0' bits with no error, with 22.48 mV of IF noise and lo_div 5.34 MHz above the search's count.
+The CI run of commit e3f9e73 (`.ci/run` in a clean clone, with the machine to itself but for a 30 s run of the unit tests near its start) passed in 22.3 minutes, within the 45 minutes that a run may take on 8 cores: all 68 spec items met, the four faults caught, the two lo_drift goals open (SIGNOFF OPEN), and SIGNOFF PASS for the IF amplifier. Its simulations ran about 2.9 times faster than those of the earlier runs below, on the same benches, and gave the same figures but the two that follow the noise figure's 290 K reference (rf_noise_figure and sensitivity_estimate). The chain at tt took 49 s of search and 473 s of receiver transient in CPU time, against 125 s and 1385 s in the run of commit 1e5ec77, and the six chain runs 480 to 599 s each. The earlier runs took longer than 45 minutes. The run of commit 7616014 (`.ci/run` in a clean clone) passed: all 68 spec items met, the four faults caught, the two lo_drift goals open (SIGNOFF OPEN), and SIGNOFF PASS for the IF amplifier. It took 73.9 minutes, with two hand reruns of chain samples sharing the machine for its first 40 minutes. The last two runs, each `.ci/run` in a clean clone, took 76.4 minutes (commit 6f2816b, with the machine to itself) and 58.7 minutes (commit 1e5ec77, with the machine to itself until its fault reruns, which shared it with 13 other simulations) of wall time, and the chains set that time. Both ended in SIGNOFF FAIL for the receiver on the noisy chain alone (failure note on the noisy chain's breakpoints), with every other spec item met, the four faults caught and the two lo_drift goals open, and SIGNOFF PASS for the IF amplifier. The commit after them, 7616014, keeps the noisy chain's search quiet again. Its noisy chain, run alone in a clean clone, decoded its '0' bits with no error, with 22.48 mV of IF noise and lo_div 5.34 MHz above the search's count.
 
 The run is two chain runs long. signoff starts the runs in the order of the rows, with the locked rows first. The five -50 dBm chain runs start first, and in the run of commit 1e5ec77 took 23.6 to 29.8 minutes, search included. The -55 dBm chain, the last locked row, and the noisy chain, the project's first row, started 29.3 minutes into the receiver's run, when the runs of the rows before them had started, and the -55 dBm chain took 21.3 minutes. The faults' reruns follow the rows (237 s in the run of commit 6f2816b). A chain run is a search of about 9 code runs (123 to 135 s of CPU time) and a receiver transient of 3.32 us at a 20 ps step (1126 to 1625 s), about 166000 time points at four to five Newton iterations each over 302 transistors, with device evaluation taking three quarters of the time (ngspice's rusage over the first 60 ns at ss_cold). By the run's own order and times, the whole run would end within 45 minutes only with chain runs near 13 minutes (a list-scheduling estimate, not a run).
 
@@ -167,11 +167,11 @@ The CPU time of each bench in the run of commit 1e5ec77 is listed below, from th
 The main job and the tests run from a clean clone with these two commands.
 
 ```
-make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 25 minutes on 8 cores
-make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 60 minutes on 8 cores
+make chain    # LO search and whole receiver at tt, -50 and -55 dBm: about 10 minutes on 8 cores, 25 in earlier runs
+make check    # unit tests, signoff run on every configuration and the pending list, as CI: about 22 minutes on 8 cores, 60 to 75 in earlier runs
 ```
 
-`make chain` runs its two input levels side by side, one core each, and each run is about 2 minutes of search and 19 to 23 minutes of receiver transient (the chain at tt in the CI run of commit 1e5ec77: 125 s and 1385 s of CPU time at -50 dBm, 124 s and 1126 s at -55 dBm). It leaves a run folder for each level in `build/signoff/limenrx.sim.chain/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx.sim.chain/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is that of section 2.1. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
+`make chain` runs its two input levels side by side, one core each, and each run is 1 to 2 minutes of search and 8 to 23 minutes of receiver transient, by the machine's speed (the chain at tt in the CI run of commit 1e5ec77: 125 s and 1385 s of CPU time at -50 dBm, 124 s and 1126 s at -55 dBm; in the faster CI run of commit e3f9e73, 49 s and 473 s, and 51 s and 462 s). It leaves a run folder for each level in `build/signoff/limenrx.sim.chain/spec/chain/` (`tt_prf_dbm_-50` and `tt_prf_dbm_-55`, with the search's code runs in `code_0`, `code_1` and so on and the receiver's transient in `chain/`), prints each run's figures with the pattern sent and the bits decoded, and writes them into `build/signoff/limenrx.sim.chain/spec/table.md`. `make check` is what CI runs, and writes each configuration's results into `build/signoff/NAME/spec/table.md` and `values.csv`. Its time is that of section 2.1. Both commands draw and extract the IF amplifier first when `build/extracted/ifamp_fingers.spice` is missing or older than its sources.
 
 A fresh machine needs the kit under `PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Verilator (for the model records), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet's curves), and the `signoff` command. The commands below run the main job, the tests and the records that are too long for CI.
 

@@ -67,20 +67,20 @@ The prescaler divided by 16.00 at the loaded ring's lowest and highest frequency
 
 ### 2.3 Mixer and start-up
 
-The mixer's figures below come from `make crossings` on the schematic. The phase margin is the least over the servo's final loop and its six start-up configurations (g_loop, g_loop_fast, at least 45 degrees), and the self-bias loop's is from rf_stb. The start-up column is the time from the supply at 90% until the bias, the LO and node g have settled (startup, at most 800 ns for the project's margin row), and it was run before the transconductor replica was widened (see the failure note on the mixer replica), which moved the stack current by up to 25% at the crossings.
+The mixer's figures below come from `make crossings` on the schematic. The phase margin is the least over the servo's final loop and its six start-up configurations (g_loop, g_loop_fast, at least 45 degrees), and the self-bias loop's is from rf_stb. The start-up column is the time from the supply at 90% until the bias, the LO and node g have settled (startup, at most 800 ns for the project's margin row), and it was run before the transconductor replica was widened (see the failure note on the mixer replica), which moved the stack current by up to 25% at the crossings. The NF column alone comes from rf_noise at commit e3f9e73 at the ten crossings (`signoff sim benches/crossings.toml rf_noise --samples 0`, IF amplifier extracted, other blocks schematic), which refers the port's noise to a 290 K source.
 
 | Crossing     | NF (dB) | S11 (dB) | Gain NMOS (uA) | g from vg_ref (mV) | Servo margin (deg) | RF loop margin (deg) | Start-up (ns) | Holds |
 |--------------|---------|----------|----------------|--------------------|--------------------|----------------------|---------------|-------|
-| x_ss_cold_hv | 3.84    | -11.6    | 155            | 1.6                | 45.5               | 100                  | 97            | yes   |
-| x_ff_hot_lv  | 4.20    | -13.6    | 164            | 2.1                | 65.5               | 130                  | 227           | yes   |
-| x_tt_rc_high | 3.83    | -12.3    | 167            | 1.9                | 54.5               | 109                  | 311           | yes   |
-| x_tt_rc_low  | 4.19    | -12.5    | 151            | 1.8                | 55.0               | 122                  | 92            | yes   |
-| x_ss_rc_low  | 4.24    | -12.2    | 132            | 1.7                | 49.2               | 121                  | 346           | yes   |
-| x_ff_rc_high | 3.79    | -13.3    | 199            | 2.1                | 60.8               | 113                  | 55            | yes   |
-| x_sf_cold_lv | 3.93    | -12.4    | 156            | 1.5                | 56.1               | 119                  | 342           | yes   |
-| x_sf_hot_hv  | 3.89    | -12.3    | 200            | 1.7                | 54.3               | 115                  | 500           | yes   |
-| x_fs_cold_lv | 4.08    | -12.9    | 127            | 2.1                | 56.4               | 116                  | 549           | yes   |
-| x_fs_hot_hv  | 4.01    | -12.7    | 168            | 2.2                | 56.4               | 111                  | 390           | yes   |
+| x_ss_cold_hv | 3.69    | -11.6    | 155            | 1.6                | 45.5               | 100                  | 97            | yes   |
+| x_ff_hot_lv  | 4.67    | -13.6    | 164            | 2.1                | 65.5               | 130                  | 227           | yes   |
+| x_tt_rc_high | 3.91    | -12.3    | 167            | 1.9                | 54.5               | 109                  | 311           | yes   |
+| x_tt_rc_low  | 4.28    | -12.5    | 151            | 1.8                | 55.0               | 122                  | 92            | yes   |
+| x_ss_rc_low  | 4.08    | -12.2    | 132            | 1.7                | 49.2               | 121                  | 346           | yes   |
+| x_ff_rc_high | 4.23    | -13.3    | 199            | 2.1                | 60.8               | 113                  | 55            | yes   |
+| x_sf_cold_lv | 3.77    | -12.4    | 156            | 1.5                | 56.1               | 119                  | 342           | yes   |
+| x_sf_hot_hv  | 4.32    | -12.3    | 200            | 1.7                | 54.3               | 115                  | 500           | yes   |
+| x_fs_cold_lv | 3.92    | -12.9    | 127            | 2.1                | 56.4               | 116                  | 549           | yes   |
+| x_fs_hot_hv  | 4.47    | -12.7    | 168            | 2.2                | 56.4               | 111                  | 390           | yes   |
 
 The servo's power-up configuration keeps only 45.5 degrees at x_ss_cold_hv. Before the replica was widened, its loop gain in that configuration fell to 3.4 at x_sf_hot_hv, below the row's 10, and it holds 520 or more at every crossing now.
 

@@ -2,25 +2,25 @@
 
 ## 1 Description
 
-limenrx is an on-off-keyed command receiver for 2.44 GHz on SKY130. It decodes 2 Mb/s OOK from a -50 dBm carrier at its 50 ohm antenna port and draws about 1.5 mA from a 1.62 to 1.98 V supply over 0 to 70 C. It is an uncertain-IF receiver. A free-running ring oscillator is set about 25 MHz below the carrier by a digital search against a 16 MHz reference clock, and a 5 to 50 MHz IF amplifier passes whatever IF results. Each of the five IF stages splits its tail current source into two halves joined by a MIM capacitor. This puts a zero at DC in every stage, so stage offsets are not amplified down the chain and no die needs trim.
+limenrx is an on-off-keyed command receiver for 2.44 GHz on SKY130. It decodes 2 Mb/s OOK from a -50 dBm carrier at its 50 ohm antenna port and draws about 1.8 mA from a 1.62 to 1.98 V supply over 0 to 70 C. It is an uncertain-IF receiver. A free-running ring oscillator is set about 25 MHz below the carrier by a digital search against a 16 MHz reference clock, and a 5 to 50 MHz IF amplifier passes whatever IF results. Each of the five IF stages splits its tail current source into two halves joined by a MIM capacitor. This puts a zero at DC in every stage, so stage offsets are not amplified down the chain and no die needs trim.
 
 The analog blocks are transistor-level ngspice subcircuits on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The IF amplifier is drawn, and every figure of a bench that contains it comes from its extracted layout. The other analog blocks are schematics with junction areas and estimated wire loads. The search logic (lo_cal) is synthesisable SystemVerilog.
 
 The main figures are listed below. A row name refers to the electrical characteristics of section 6, and its figure comes from the last whole sign-off run, recorded in section 2 of the README.
 
-| Parameter                         | Value                                         | Source                        |
-|-----------------------------------|-----------------------------------------------|-------------------------------|
-| Carrier                           | 2.44 GHz                                      |                               |
-| Data                              | OOK, 2 Mb/s                                   |                               |
-| Input level decoded               | -50 dBm at every corner, -55 dBm at tt        | chain_decode, chain_decode_55 |
-| Supply                            | 1.62 to 1.98 V                                |                               |
-| Temperature                       | 0 to 70 C                                     |                               |
-| Supply current while receiving    | 1.49 mA at tt                                 | supply_current                |
-| IF gain from 5 to 50 MHz          | 42.0 dB or more                               | if_gain                       |
-| Noise figure of the RF gain stage | 4.14 dB or less                               | rf_noise_figure               |
-| LO window after the search        | 2405 to 2425 MHz                              | lo_window                     |
-| Search time                       | 0.66 ms at a 16 MHz reference                 | section 4                     |
-| Supply window after the search    | 6.2 mV up and 7.9 mV down at the worst corner | section 8                     |
+| Parameter                         | Value                                                                                                                                   | Source                        |
+|-----------------------------------|-----------------------------------------------------------------------------------------------------------------------------------------|-------------------------------|
+| Carrier                           | 2.44 GHz                                                                                                                                |                               |
+| Data                              | OOK, 2 Mb/s                                                                                                                             |                               |
+| Input level decoded               | -50 dBm at every corner, -55 dBm at tt                                                                                                  | chain_decode, chain_decode_55 |
+| Supply                            | 1.62 to 1.98 V                                                                                                                          |                               |
+| Temperature                       | 0 to 70 C                                                                                                                               |                               |
+| Supply current while receiving    | 1.78 mA at tt                                                                                                                           | supply_current                |
+| IF gain from 5 to 50 MHz          | 42.0 dB or more                                                                                                                         | if_gain                       |
+| Noise figure of the RF gain stage | 4.60 dB or less (ff_hot)                                                                                                                | rf_noise_figure               |
+| LO window after the search        | 2405 to 2425 MHz                                                                                                                        | lo_window                     |
+| Search time                       | 0.66 ms at a 16 MHz reference                                                                                                           | section 4                     |
+| Supply window after the search    | 6.2 mV up and 7.9 mV down at the worst corner, for that run's IF of 24.7 MHz; less on one side where the search leaves the IF elsewhere | section 8                     |
 
 ## 2 Ports
 
@@ -95,7 +95,7 @@ The tables of this section are generated by `make datasheet`, which runs `script
 
 <!-- electrical table begin: generated by scripts/datasheet_table.py, edit that script -->
 
-The tables below are generated by `scripts/datasheet_table.py` from the `spec/table.md` and `spec/values.csv` written by the CI run of commit 7616014. They hold the 70 rows of that run.
+The tables below are generated by `scripts/datasheet_table.py` from the `spec/table.md` and `spec/values.csv` written by the CI run of commit e3f9e73. They hold the 70 rows of that run.
 
 The specification's rows are listed below.
 
@@ -110,7 +110,7 @@ The specification's rows are listed below.
 | if_gain              | Least differential gain of the IF amplifier from 5 to 50 MHz                                              | at least 40                 | 42.011 | 44.064  | dB   | ss_cold          | ifamp extracted | ifamp_ac     | met             |
 | if_offset            | Magnitude of the IF amplifier's differential output offset, fixed-seed mismatch, no trim                  | at most 40                  | 16.227 |         | mV   | ff_hot sample 16 | ifamp extracted | ifamp_offset | met             |
 | if_noise             | IF amplifier input-referred noise integrated from 5 to 50 MHz                                             | at most 150                 | 90.046 | 78.525  | uV   | ss_hot           | ifamp extracted | ifamp_noise  | met             |
-| rf_noise_figure      | Noise figure of the RF gain stage from the 50 ohm port at 2.44 GHz, .noise                                | at most 10                  | 4.1336 | 3.9838  | dB   | ff_cold          | ifamp extracted | rf_noise     | met             |
+| rf_noise_figure      | Noise figure of the RF gain stage from the 50 ohm port at 2.44 GHz, .noise                                | at most 10                  | 4.5957 | 4.0741  | dB   | ff_hot           | ifamp extracted | rf_noise     | met             |
 | rf_stability         | Phase margin of the RF gain stage's feedback loop                                                         | at least 45                 | 108.71 | 115.04  | deg  | ss_cold          | ifamp extracted | rf_stb       | met             |
 | g_loop_stability     | Phase margin of the servo that holds the mixer's node g                                                   | at least 45                 | 76.312 | 79.023  | deg  | ss_cold          | ifamp extracted | g_loop       | met             |
 | startup              | Time from the supply reaching 90% until the bias reference, the LO and the mixer's node g have settled    | at most 1000                | 506.1  | 231.6   | ns   | ss_hot           | ifamp extracted | startup      | met             |
@@ -120,7 +120,7 @@ The specification's rows are listed below.
 | flow_setup_slack     | Worst setup slack of the routed logic at the slow and fast corners                                        | at least 0                  | 2.241  | 2.241   | ns   | tt               | routed logic    | flow         | met             |
 | flow_hold_slack      | Worst hold slack of the routed logic at the slow and fast corners                                         | at least 0                  | 0.2188 | 0.2188  | ns   | tt               | routed logic    | flow         | met             |
 | flow_drc             | Routing and DRC violations of the logic after detailed routing                                            | at most 0                   | 0      | 0       |      | tt               | routed logic    | flow         | met             |
-| sensitivity_estimate | Noise-limited sensitivity, an estimate from .noise                                                        | at most -70                 | -65.6  | -68     | dBm  | ff_hot           | ifamp extracted | sens         | missed, stretch |
+| sensitivity_estimate | Noise-limited sensitivity, an estimate from .noise                                                        | at most -70                 | -65.5  | -68     | dBm  | ff_hot           | ifamp extracted | sens         | missed, stretch |
 | chain_decode_55      | Whole chain decodes 0 1011 0 at 2 Mb/s from -55 dBm                                                       | at most 0                   | 0      | 0       | bits | tt prf_dbm=-55   | ifamp extracted | chain        | met, stretch    |
 
 The project's own rows, added where the design review found a case that the specification's rows miss, are listed below.
@@ -195,11 +195,11 @@ The supply current of each block while the receiver decodes at tt is listed belo
 | Sum of the blocks | 1480.2       | 1370         |
 | Total from vdd    | 1490.4       | 2000 (limit) |
 
-The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. It equals the chain's supply_current figure at tt (1.4904 mA) in the last whole sign-off run. The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own, so the total keeps about 25% of the 2.0 mA limit.
+The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. The table predates the four-stage LO buffers, and with them the chain draws 1.783 mA at tt (supply_current, CI run of commit e3f9e73). The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own.
 
 ## 8 LO drift and supply window
 
-The ring draws its tuning current from vdd through its arrays, so f_LO follows the supply and the temperature after the search. The figures below hold the ring at the code that lo_drift searched at each corner, loaded by the real mixer and prescaler. Pushing and the supply window come from lo_drift, which runs the ring at the corner's supply and 20 mV below and above it. The supply rise and fall are the supply changes after the search that move the IF (2440 MHz minus f_LO) to 5 MHz and to 50 MHz. The drift comes from `make lo_drift_temperature`, which holds the same code while the temperature is set 10 C below and above the corner's, and is the change of f_LO over those 20 C. These are the runs recorded in section 5.3 of the note "limenrx LO path", one `signoff sim` a corner on the schematic.
+The ring draws its tuning current from vdd through its arrays, so f_LO follows the supply and the temperature after the search. The figures below were recorded before the LO buffers were changed to four tapered stages, and hold the ring at the code that lo_drift then searched at each corner, loaded by the real mixer and prescaler. With the buffers now in place the sweeps give 118, 465, 407, 24 and 22 as the codes nearest 2415 MHz (section 1 of the note "limenrx LO path"). Pushing and the supply window come from lo_drift, which runs the ring at the corner's supply and 20 mV below and above it. The supply rise and fall are the supply changes after the search that move the IF (2440 MHz minus f_LO) to 5 MHz and to 50 MHz. The drift comes from `make lo_drift_temperature`, which holds the same code while the temperature is set 10 C below and above the corner's, and is the change of f_LO over those 20 C. These are the runs recorded in section 5.3 of the note "limenrx LO path", one `signoff sim` a corner on the schematic.
 
 | Corner  | Code | f_LO (MHz) | IF (MHz) | Pushing (MHz/mV) | Supply rise (mV) | Supply fall (mV) | Drift (MHz/C) |
 |---------|------|------------|----------|------------------|------------------|------------------|---------------|
@@ -209,7 +209,7 @@ The ring draws its tuning current from vdd through its arrays, so f_LO follows t
 | ff_cold | 22   | 2408.3     | 31.7     | 1.73             | 15.6             | 10.5             | 0.84          |
 | ff_hot  | 21   | 2420.2     | 19.8     | 1.53             | 9.7              | 19.7             | -0.06         |
 
-The supply must therefore stay within 6.2 mV above and 7.9 mV below its value during the search, at the worst corner (ss_cold). A rise moves the IF down towards 5 MHz, below which the split tails' high-pass poles cut the gain, and a fall moves it up past 50 MHz, above which the load poles cut it. The LO rises with temperature at every corner but ff_hot, where it is flat within 1.1 MHz from 60 to 80 C. At tt the IF of 26.8 MHz reaches 5 MHz after about 29 C of warming at 0.76 MHz/C, and at ss_cold after about 13 C at 1.53 MHz/C, in a straight-line extension of the drift. The project's goal of 10 mV each way is missed at ss_cold, ss_hot and ff_hot. A regulated ring supply would remove the pushing, and is the first step beyond the specification.
+The supply must therefore stay within 6.2 mV above and 7.9 mV below its value during the search, at the worst corner (ss_cold), for the IF of 24.7 MHz at which that run's search landed. Where a search leaves the IF elsewhere, the window on the side towards which the IF lies shrinks by its distance from 24.7 MHz over the pushing, and the search can leave the IF up to half a code step from 25 MHz. A rise moves the IF down towards 5 MHz, below which the split tails' high-pass poles cut the gain, and a fall moves it up past 50 MHz, above which the load poles cut it. The LO rises with temperature at every corner but ff_hot, where it is flat within 1.1 MHz from 60 to 80 C. At tt the IF of 26.8 MHz reaches 5 MHz after about 29 C of warming at 0.76 MHz/C, and at ss_cold after about 13 C at 1.53 MHz/C, in a straight-line extension of the drift. The project's goal of 10 mV each way is missed at ss_cold, ss_hot and ff_hot. A regulated ring supply would remove the pushing, and is the first step beyond the specification.
 
 ## 9 Typical curves
 
@@ -304,7 +304,7 @@ The parts and the other connections are listed below. Every RF bench and the cha
 | c8 to c0           | from lo_cal's code[8:0]     |                                                   |
 | lo_div             | to lo_cal's lo_div          |                                                   |
 
-With these parts the match gives S11 of -11.95 dB or better and a noise figure of 4.14 dB or less over the corners (input_match and rf_noise_figure, last whole sign-off run). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
+With these parts the match gives S11 of -11.73 dB or better, at ss_cold, and a noise figure of 4.60 dB or less, at ff_hot, over the corners (input_match and rf_noise_figure, last whole sign-off run). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
 
 ## 14 Limitations
 
@@ -312,7 +312,7 @@ The receiver has the limitations below. The open items among them also stand in 
 - The LO is free-running. After the search it moves 1.5 to 3.2 MHz per mV of supply and up to 1.5 MHz per C, so the receiver keeps the carrier in its IF band only within the supply and temperature windows of section 8, and a search must precede every listen.
 - The single-balanced mixer has no image rejection, and the limited IF response is flat from about 1 to 100 MHz. A carrier 2 to 80 MHz above or below the LO makes '0' bits read '1' from -61 to -56 dBm (section 10, model), so a 2.4 GHz radio nearby can do so (design review, R20).
 - Only the IF amplifier is drawn. The mixer, ring, prescaler, detector, slicer and bias are schematics with estimated wire loads. The search logic is routed by the kit's stock OpenROAD flow, whose LVS step is left out because it fails as installed.
-- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -66.2 dBm at the worst corner against the stretch target of -70 dBm (sensitivity_estimate, last whole sign-off run).
+- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -65.5 dBm at the worst corner, ff_hot, against the stretch target of -70 dBm (sensitivity_estimate, last whole sign-off run).
 - On transistors the chain decodes the pattern 0 1011 0 once at each corner. The bit error rate comes from the model (section 11).
 - At two crossed corners the IF gain leaves its limits. It falls to 39.73 dB at sf, 0 C, 1.62 V against at least 40 dB, and reaches 48.25 dB at 25 MHz at fs, 70 C, 1.98 V against at most 47 dB (make crossings, extracted), because the tail currents of stages 2 to 5 follow the supply.
 - Under fixed-seed mismatch the ring's step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples, against 20 MHz (make lo_sweep_mismatch, schematic).

@@ -95,7 +95,7 @@ The figures below come from `signoff sim` of each bench at each corner (schemati
 
 | Figure (bench)                     | Limit    | tt    | ss_cold | ss_hot | ff_cold | ff_hot |
 |------------------------------------|----------|-------|---------|--------|---------|--------|
-| nf_db (rf_noise)                   | 10 max   | 3.98  | 3.86    | 3.87   | 4.15    | 4.15   |
+| nf_db (rf_noise)                   | 10 max   | 4.07  | 3.73    | 4.33   | 3.98    | 4.60   |
 | gain_id_ua (rf_noise)              | 100 min  | 159.5 | 178.1   | 208.8  | 115.6   | 144.3  |
 | g_error_mv (rf_noise)              | 50 max   | 1.9   | 1.9     | 2.2    | 1.5     | 1.8    |
 | phase_margin_deg (rf_stb)          | 45 min   | 111.9 | 105.2   | 112.1  | 125.9   | 124.4  |
@@ -113,9 +113,9 @@ The figures below come from `signoff sim` of each bench at each corner (schemati
 | g_burst_mv (mixer_conv)            | 50 max   | 16.6  | 20.0    | 17.4   | 12.7    | 13.6   |
 | idd_ua (mixer_conv)                |          | 180.9 | 198.2   | 229.2  | 136.5   | 165.9  |
 
-The table was run with a one-finger replica. With the eight-finger replica the same benches at the five corners give a gain NMOS current of 144 to 176 uA, a noise figure of 3.88 to 4.14 dB, S11 of -11.9 to -13.4 dB, g_burst of 15.0 to 18.3 mV, servo margins of 50.8 degrees or more in every configuration, start-up within 476 ns and node g ready within 489 ns (rf_noise, rf_input, mixer_conv, g_loop, g_loop_fast, startup and mix_start, schematic), and the whole receiver's figures are in the README's results table.
+The nf_db row comes from rf_noise at commit e3f9e73 at the five corners (`signoff sim signoff/limenrx.toml rf_noise`, eight-finger replica, IF amplifier extracted, other blocks schematic), which refers the port's noise to a 290 K source. The other rows were run with a one-finger replica. With the eight-finger replica the same benches at the five corners give a gain NMOS current of 144 to 176 uA, S11 of -11.9 to -13.4 dB, g_burst of 15.0 to 18.3 mV, servo margins of 50.8 degrees or more in every configuration, start-up within 476 ns and node g ready within 489 ns (rf_noise, rf_input, mixer_conv, g_loop, g_loop_fast, startup and mix_start, schematic), and the whole receiver's figures are in the README's results table.
 
-The self-bias bypass adds about 0.5 fF to the input capacitance. With the same board match, the mixer without the start-up rework gave 32.7 fF, 3.98 dB and -12.5 dB at tt (rf_input and rf_noise, schematic), against 33.1 fF, 3.98 dB and -12.5 dB here.
+The self-bias bypass adds about 0.5 fF to the input capacitance. With the same board match, the mixer without the start-up rework gave 32.7 fF and -12.5 dB at tt (rf_input, schematic), against 33.1 fF and -12.5 dB here, and rf_noise gave the same noise figure for both to two decimals.
 
 ## 6 Open problems
 

@@ -57,7 +57,7 @@ The model bench (`benches/model.py`, bench model of `signoff/limenrx.toml`) fits
 | slicer_trip_v       | V       | the same deck, a second slicer on a 0.11 V/us ramp above env_ref                             |
 | slicer_hysteresis_v | V       | the same ramp, trip less the release                                                         |
 
-The fitted values are given below. They come from `signoff sim signoff/limenrx.toml model`, at tt into `build/sim_model` and at the other four corners with `-j 2` into `build/sim_model_corners`, on the extracted IF amplifier and schematic blocks.
+The fitted values are given below. They come from the model bench in the CI run of commit e3f9e73 (`.ci/run` in a clean clone), on the extracted IF amplifier and schematic blocks.
 
 | Parameter           | Unit    | tt     | ss_cold | ss_hot | ff_cold | ff_hot |
 |---------------------|---------|--------|---------|--------|---------|--------|
@@ -65,8 +65,8 @@ The fitted values are given below. They come from `signoff sim signoff/limenrx.t
 | if_hp_mhz           | MHz     | 0.747  | 0.591   | 0.580  | 0.980   | 0.977  |
 | if_lp_mhz           | MHz     | 188.1  | 153.1   | 148.3  | 242.8   | 235.4  |
 | if_noise_nv         | nV/rtHz | 11.71  | 11.99   | 13.42  | 10.53   | 11.47  |
-| front_gain_db       | dB      | 7.35   | 6.46    | 7.27   | 5.75    | 6.33   |
-| front_noise_nv      | nV/rtHz | 4.67   | 4.16    | 4.57   | 3.95    | 4.22   |
+| front_gain_db       | dB      | 7.37   | 6.95    | 7.33   | 5.29    | 5.68   |
+| front_noise_nv      | nV/rtHz | 4.73   | 4.33    | 4.85   | 3.68    | 4.13   |
 | limit_v             | V       | 0.653  | 0.571   | 0.694  | 0.633   | 0.792  |
 | det_gain            |         | 0.445  | 0.441   | 0.444  | 0.452   | 0.449  |
 | det_rest_v          | mV      | -2.23  | -3.73   | -3.64  | -0.84   | -0.94  |
@@ -88,10 +88,10 @@ The bench sends a 0.1 mV differential 25 MHz tone, gated on over 20 to 40 ns thr
 | step_v (transistors)    | V    | 0.241  | 0.207   | 0.244  | 0.243   | 0.296  |
 | model_step_v            | V    | 0.237  | 0.202   | 0.239  | 0.240   | 0.293  |
 | model_bit_errors        | bits | 0      | 0       | 0      | 0       | 0      |
-| model_if_noise_mv       | mV   | 20.3   | 15.6    | 18.1   | 22.3    | 27.1   |
-| CPU time of the bench   | s    | 88     | 107     | 108    | 104     | 114    |
+| model_if_noise_mv       | mV   | 20.3   | 15.6    | 18.1   | 22.2    | 27.1   |
+| CPU time of the bench   | s    | 27     | 26      | 25     | 25      | 26     |
 
-The model's IF noise at tt (20.3 mV rms) is close to the 19.9 mV that the noisy chain gave on transistors in the last whole CI run (chain_noisy, extracted IF amplifier), although the two size the front-end noise differently. The front-end transient (50 s at tt) and the detector transient (23 s) take about four fifths of the bench's CPU time.
+The model's IF noise at tt (20.3 mV rms) is close to the 22.48 mV that the noisy chain gave on transistors in the same CI run (chain_noisy, extracted IF amplifier), although the two size the front-end noise differently. In an earlier `signoff sim` of the bench at tt, which took 88 s of CPU time, the front-end transient (50 s) and the detector transient (23 s) took about four fifths of it.
 
 ## 5 Verification
 
