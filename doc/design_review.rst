@@ -360,10 +360,11 @@ below was shown with a run.
        files and checks that the extraction comes before the bench
    * - R30
      - rf_noise referred the port's noise to the corner's temperature, not
-       290 K, so the noise figure read 0.46 dB low at ff_hot.
+       290 K: 0.46 dB low at ff_hot (commits 849e4bd and e3f9e73, IF
+       amplifier extracted).
      - Minor
      - F = 1 + total_b / (total_a - total_b) x T / 290 K.
-     - ``rf_noise_figure`` (rf_noise, every corner)
+     - ``rf_noise_figure``
 
 5 Review of the LO buffer change
 ================================

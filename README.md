@@ -126,7 +126,7 @@ The runs at the crossed corners and under mismatch, with the misses that stand i
 
 ### 2.1 CI time
 
-The CI run of commit e3f9e73 (`.ci/run` in a clean clone, with the machine to itself but for a 30 s run of the unit tests near its start) passed in 22.3 minutes, within the 45 minutes that a run may take on 8 cores: all 68 spec items met, the four faults caught, the two lo_drift goals open (SIGNOFF OPEN), and SIGNOFF PASS for the IF amplifier. Its simulations ran about 2.9 times faster than those of the earlier runs below, on the same benches, and gave the same figures but the two that follow the noise figure's 290 K reference (rf_noise_figure and sensitivity_estimate). The chain at tt took 49 s of search and 473 s of receiver transient in CPU time, against 125 s and 1385 s in the run of commit 1e5ec77, and the six chain runs 480 to 599 s each. The earlier runs took longer than 45 minutes. The run of commit 7616014 (`.ci/run` in a clean clone) passed: all 68 spec items met, the four faults caught, the two lo_drift goals open (SIGNOFF OPEN), and SIGNOFF PASS for the IF amplifier. It took 73.9 minutes, with two hand reruns of chain samples sharing the machine for its first 40 minutes. The last two runs, each `.ci/run` in a clean clone, took 76.4 minutes (commit 6f2816b, with the machine to itself) and 58.7 minutes (commit 1e5ec77, with the machine to itself until its fault reruns, which shared it with 13 other simulations) of wall time, and the chains set that time. Both ended in SIGNOFF FAIL for the receiver on the noisy chain alone (failure note on the noisy chain's breakpoints), with every other spec item met, the four faults caught and the two lo_drift goals open, and SIGNOFF PASS for the IF amplifier. The commit after them, 7616014, keeps the noisy chain's search quiet again. Its noisy chain, run alone in a clean clone, decoded its '0' bits with no error, with 22.48 mV of IF noise and lo_div 5.34 MHz above the search's count.
+The CI run of commit e3f9e73 (`.ci/run` in a clean clone, with the machine to itself but for a 30 s run of the unit tests near its start) passed in 22.3 minutes, within the 45 minutes that a run may take on 8 cores: all 68 spec items met, the four faults caught, the two lo_drift goals open (SIGNOFF OPEN), and SIGNOFF PASS for the IF amplifier. Its simulations ran about 2.9 times faster than those of the earlier runs below, on the same benches, and gave the same figures but the two that follow the noise figure's 290 K reference (rf_noise_figure and sensitivity_estimate). The chain at tt took 49 s of search and 473 s of receiver transient in CPU time, against 125 s and 1385 s in the run of commit 1e5ec77, and the six chain runs 480 to 599 s each. The earlier runs took longer than 45 minutes. The run of commit 7616014 (`.ci/run` in a clean clone) passed with the same verdicts in 73.9 minutes, with two hand reruns of chain samples sharing the machine for its first 40 minutes. The two runs before it, each `.ci/run` in a clean clone, took 76.4 minutes (commit 6f2816b, with the machine to itself) and 58.7 minutes (commit 1e5ec77, with the machine to itself until its fault reruns, which shared it with 13 other simulations) of wall time, and the chains set that time. Both ended in SIGNOFF FAIL for the receiver on the noisy chain alone (failure note on the noisy chain's breakpoints), with every other spec item met, the four faults caught and the two lo_drift goals open, and SIGNOFF PASS for the IF amplifier. The commit after them, 7616014, keeps the noisy chain's search quiet again. Its noisy chain, run alone in a clean clone, decoded its '0' bits with no error, with 22.48 mV of IF noise and lo_div 5.34 MHz above the search's count.
 
 The run is two chain runs long. signoff starts the runs in the order of the rows, with the locked rows first. The five -50 dBm chain runs start first, and in the run of commit 1e5ec77 took 23.6 to 29.8 minutes, search included. The -55 dBm chain, the last locked row, and the noisy chain, the project's first row, started 29.3 minutes into the receiver's run, when the runs of the rows before them had started, and the -55 dBm chain took 21.3 minutes. The faults' reruns follow the rows (237 s in the run of commit 6f2816b). A chain run is a search of about 9 code runs (123 to 135 s of CPU time) and a receiver transient of 3.32 us at a 20 ps step (1126 to 1625 s), about 166000 time points at four to five Newton iterations each over 302 transistors, with device evaluation taking three quarters of the time (ngspice's rusage over the first 60 ns at ss_cold). By the run's own order and times, the whole run would end within 45 minutes only with chain runs near 13 minutes (a list-scheduling estimate, not a run).
 

@@ -195,7 +195,7 @@ The supply current of each block while the receiver decodes at tt is listed belo
 | Sum of the blocks | 1480.2       | 1370         |
 | Total from vdd    | 1490.4       | 2000 (limit) |
 
-The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. The table predates the four-stage LO buffers, and with them the chain draws 1.783 mA at tt (supply_current, CI run of commit e3f9e73). The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own.
+The total includes about 10 uA for the kit inverter that loads lo_div in place of lo_cal and for the inverters that drive the code bits. The table predates the four-stage LO buffers, and with them the chain draws 1.783 mA at tt (supply_current, CI run of commit e3f9e73, IF amplifier extracted, other blocks schematic). The ring, the mixer and the bias exceed their budgets, and the prescaler draws about a third of its own.
 
 ## 8 LO drift and supply window
 
@@ -304,7 +304,7 @@ The parts and the other connections are listed below. Every RF bench and the cha
 | c8 to c0           | from lo_cal's code[8:0]     |                                                   |
 | lo_div             | to lo_cal's lo_div          |                                                   |
 
-With these parts the match gives S11 of -11.73 dB or better, at ss_cold, and a noise figure of 4.60 dB or less, at ff_hot, over the corners (input_match and rf_noise_figure, last whole sign-off run). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
+With these parts the match gives S11 of -11.73 dB or better, at ss_cold, and a noise figure of 4.60 dB or less, at ff_hot, over the corners (input_match and rf_noise_figure, last whole sign-off run, IF amplifier extracted, other blocks schematic). The losses of the real parts cost about 2 dB of gate voltage against a lossless match (design review, R15).
 
 ## 14 Limitations
 
@@ -312,7 +312,7 @@ The receiver has the limitations below. The open items among them also stand in 
 - The LO is free-running. After the search it moves 1.5 to 3.2 MHz per mV of supply and up to 1.5 MHz per C, so the receiver keeps the carrier in its IF band only within the supply and temperature windows of section 8, and a search must precede every listen.
 - The single-balanced mixer has no image rejection, and the limited IF response is flat from about 1 to 100 MHz. A carrier 2 to 80 MHz above or below the LO makes '0' bits read '1' from -61 to -56 dBm (section 10, model), so a 2.4 GHz radio nearby can do so (design review, R20).
 - Only the IF amplifier is drawn. The mixer, ring, prescaler, detector, slicer and bias are schematics with estimated wire loads. The search logic is routed by the kit's stock OpenROAD flow, whose LVS step is left out because it fails as installed.
-- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -65.5 dBm at the worst corner, ff_hot, against the stretch target of -70 dBm (sensitivity_estimate, last whole sign-off run).
+- The noise figure and the sensitivity are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The mixer core's own noise is left out. The estimated sensitivity is -65.5 dBm at the worst corner, ff_hot, against the stretch target of -70 dBm (sensitivity_estimate, last whole sign-off run, IF amplifier extracted, other blocks schematic).
 - On transistors the chain decodes the pattern 0 1011 0 once at each corner. The bit error rate comes from the model (section 11).
 - At two crossed corners the IF gain leaves its limits. It falls to 39.73 dB at sf, 0 C, 1.62 V against at least 40 dB, and reaches 48.25 dB at 25 MHz at fs, 70 C, 1.98 V against at most 47 dB (make crossings, extracted), because the tail currents of stages 2 to 5 follow the supply.
 - Under fixed-seed mismatch the ring's step at the carry into bit 5 or bit 6 reaches 21 to 34 MHz at ff_cold in four of five samples, against 20 MHz (make lo_sweep_mismatch, schematic).

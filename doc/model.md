@@ -91,7 +91,7 @@ The bench sends a 0.1 mV differential 25 MHz tone, gated on over 20 to 40 ns thr
 | model_if_noise_mv       | mV   | 20.3   | 15.6    | 18.1   | 22.2    | 27.1   |
 | CPU time of the bench   | s    | 27     | 26      | 25     | 25      | 26     |
 
-The model's IF noise at tt (20.3 mV rms) is close to the 22.48 mV that the noisy chain gave on transistors in the same CI run (chain_noisy, extracted IF amplifier), although the two size the front-end noise differently. In an earlier `signoff sim` of the bench at tt, which took 88 s of CPU time, the front-end transient (50 s) and the detector transient (23 s) took about four fifths of it.
+The model's IF noise at tt (20.3 mV rms) is close to the 22.48 mV that the noisy chain gave on transistors in the same CI run (chain_noisy, extracted IF amplifier), although the two size the front-end noise differently. In the bench's `signoff sim` at tt recorded with commit bbad6bf (extracted IF amplifier, schematic blocks of that commit), which took 88 s of CPU time, the front-end transient (50 s) and the detector transient (23 s) took about four fifths of it.
 
 ## 5 Verification
 

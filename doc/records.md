@@ -85,7 +85,7 @@ The BER points are given below, and `doc/ber.png` plots them. Every point holds 
 
 Every error is a '1' that was missed, and no '0' read '1' at any point. The BER falls from 12% to none within 0.7 dB at tt (-58.4 to -57.7 dBm) and within 0.6 dB at ss_hot (-56.1 to -55.5 dBm). Below that it settles at 0.49, the share of '1' bits in the record. The receiver decodes 10^4 bits without error from -57.7 dBm at tt and from -55.5 dBm at ss_hot.
 
-The model's sensitivity is set by the gain ahead of the slicer, not by noise. A '1' is decoded when the detector step crosses the slicer's trip within 200 ns of the bit's start, and the detector's noise only spreads that edge over about half a dB. The noise-limited sensitivity estimate (row sensitivity_estimate, -65.5 dBm at ff_hot in the CI run of commit e3f9e73, with a 12 dB detection SNR assumed) is therefore about 9 dB better than the model's error-free level at the same corner (-56.4 dBm).
+The model's sensitivity is set by the gain ahead of the slicer, not by noise. A '1' is decoded when the detector step crosses the slicer's trip within 200 ns of the bit's start, and the detector's noise only spreads that edge over about half a dB. The noise-limited sensitivity estimate (row sensitivity_estimate, -65.5 dBm at ff_hot in the CI run of commit e3f9e73, IF amplifier extracted, other blocks schematic, with a 12 dB detection SNR assumed) is therefore about 9 dB better than the model's error-free level at the same corner (-56.4 dBm).
 
 ## 4 Selectivity
 
